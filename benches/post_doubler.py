@@ -1,0 +1,23 @@
+"""doubler bench figures"""
+
+import measure
+import postlib
+
+
+def main():
+    print("post_doubler: reading the transient")
+    sense_ref = measure.read_values(postlib.run_dir() / "doubler_op.txt", ["sense_ref"])["sense_ref"]
+    wave = postlib.read("doubler.txt", ["out_p", "out_n", "sense_a", "sense_b", "vos_n", "vb_ref"])
+    t = wave["time"]
+
+    # lock from zero offset, the time origin being TEST falling
+    lock = postlib.locked_from(t, wave["sense_a"], wave["sense_b"], sense_ref)
+    postlib.emit("lock_ns", lock * 1e9)
+
+    h1, h2 = postlib.output_harmonics(t, wave["out_p"], wave["out_n"])
+    postlib.emit("pout_dbm", measure.power_dbm(h2, 100.0))
+    postlib.emit("vos_v", float((wave["vb_ref"] - wave["vos_n"])[-1]))
+
+
+if __name__ == "__main__":
+    main()

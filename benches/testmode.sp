@@ -1,0 +1,36 @@
+testmode bench: SAR search of the null code against the closed-loop offset, TEST 0.1 ns after a clock edge
+.param fin=12e9
+.include $ROOT/spice/doubler_path.spice
+.include $ROOT/spice/sonde_doubler.spice
+.include $ROOT/benches/fixture.inc
+
+* logic inputs: 200 MHz clock with 50 ps edges, reset released at 2 ns
+Vclk clk 0 pulse(0 {vdd_dig} 1n 50p 50p 2.45n 5n)
+Vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd_dig})
+
+* TEST: operating point in test mode at CODE 0 (zero offset), normal mode from t = 0 until the
+* loop has locked, then TEST rises 0.1 ns after the clock edge at 35.025 ns
+Vtest test 0 pwl(0 {vdd_dig} 50p 0 35.125n 0 35.175n {vdd_dig})
+
+* device under test
+Xdut in_p in_n out_p out_n iref test rst_n clk code0 code1 code2 code3 code4 code5 done atest
++ vcc vdd_dig 0 sonde_doubler
+
+* SAR logic and its bridges; an unknown logic level reads as 0 V until reset acts
+.model logic_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2}
+.model logic_out dac_bridge out_low=0 out_high={vdd_dig} out_undef=0 t_rise=50p t_fall=50p
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_controller.vvp"] delay=150p
+
+.control
+set num_threads=1
+save v(test) v(done) v(atest) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref) v(xdut.vdac)
+
+tran 2p 115n 0 2p
+let sense_ref = v(xdut.vdac)[0] - v(xdut.vos_n)[0]
+print sense_ref > testmode_op.txt
+wrdata testmode.txt v(test) v(done) v(atest) v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref)
++ v(xdut.vdac) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+echo "testmode: transient written"
+.endc
+.end

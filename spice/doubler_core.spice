@@ -1,0 +1,63 @@
+* doubler core
+.subckt doubler_core in_p in_n out_p out_n vos_n vb_ref vb_gm gnd
+
+* input termination
+XRtp in_p gnd gnd rppd w=4u l=0.5u          $ 50 ohm: half of the 100 ohm differential match
+XRtn in_n gnd gnd rppd w=4u l=0.5u          $ 50 ohm
+
+* gm coupling and base feed
+XCgp in_p bgm_p cap_cmim w=20u l=20u        $ 0.6 pF: 25 ohm at 10 GHz against 2 kOhm of choke
+XCgn in_n bgm_n cap_cmim w=20u l=20u        $ 0.6 pF
+XRgp vb_gm bgm_p gnd rppd w=1u l=7.42u      $ 2 kOhm choke: 24 mV at 12 uA of base current, matched in bias
+XRgn vb_gm bgm_n gnd rppd w=1u l=7.42u      $ 2 kOhm
+
+* gm pair, two instances a side, degenerated to ground
+XQgp1 ea bgm_p egp1 gnd npn13G2 Nx=2        $ 2.5 mA at 1.25 mA/finger, near peak fT
+XQgp2 ea bgm_p egp2 gnd npn13G2 Nx=2        $ second instance averages the area spread
+XQgn1 eb bgm_n egn1 gnd npn13G2 Nx=2        $ 2.5 mA at 1.25 mA/finger
+XQgn2 eb bgm_n egn2 gnd npn13G2 Nx=2        $ second instance
+XRegp1 egp1 gnd gnd rppd w=4u l=2.5u        $ 180 ohm: 0.45 V at 2.5 mA, I_DC R_E held by the V/R bias
+XRegp2 egp2 gnd gnd rppd w=4u l=2.5u        $ 180 ohm
+XRegn1 egn1 gnd gnd rppd w=4u l=2.5u        $ 180 ohm
+XRegn2 egn2 gnd gnd rppd w=4u l=2.5u        $ 180 ohm
+
+* quad drive dividers, 0.7 of the input at the bases
+XCq1 in_p bq1 cap_cmim w=13.7u l=13.7u      $ 280 fF series leg
+XCq2 in_n bq2 cap_cmim w=13.7u l=13.7u      $ 280 fF
+XCq3 in_n bq3 cap_cmim w=13.7u l=13.7u      $ 280 fF
+XCq4 in_p bq4 cap_cmim w=13.7u l=13.7u      $ 280 fF
+XCs1 bq1 gnd cap_cmim w=7.3u l=7.3u         $ 80 fF shunt leg, the bases add about 40 fF
+XCs2 bq2 gnd cap_cmim w=7.3u l=7.3u         $ 80 fF
+XCs3 bq3 gnd cap_cmim w=7.3u l=7.3u         $ 80 fF
+XCs4 bq4 gnd cap_cmim w=7.3u l=7.3u         $ 80 fF
+
+* offset chokes
+XRc1 vos_n bq1 gnd rppd w=2u l=3.58u        $ 500 ohm: RC about 0.1 ns, a quarter of the replica's choke
+XRc3 vos_n bq3 gnd rppd w=2u l=3.58u        $ 500 ohm
+XRc2 vb_ref bq2 gnd rppd w=2u l=3.58u       $ 500 ohm
+XRc4 vb_ref bq4 gnd rppd w=2u l=3.58u       $ 500 ohm
+
+* switching quad, four instances a device
+XQ1a out_p bq1 ea gnd npn13G2 Nx=2          $ 25% side of pair a: peaks near 7.4 mA, 0.9 mA/finger
+XQ1b out_p bq1 ea gnd npn13G2 Nx=2          $ four separate instances average the area spread
+XQ1c out_p bq1 ea gnd npn13G2 Nx=2
+XQ1d out_p bq1 ea gnd npn13G2 Nx=2
+XQ2a out_n bq2 ea gnd npn13G2 Nx=2          $ 75% side of pair a
+XQ2b out_n bq2 ea gnd npn13G2 Nx=2
+XQ2c out_n bq2 ea gnd npn13G2 Nx=2
+XQ2d out_n bq2 ea gnd npn13G2 Nx=2
+XQ3a out_p bq3 eb gnd npn13G2 Nx=2          $ 25% side of pair b, driven in the opposite polarity
+XQ3b out_p bq3 eb gnd npn13G2 Nx=2
+XQ3c out_p bq3 eb gnd npn13G2 Nx=2
+XQ3d out_p bq3 eb gnd npn13G2 Nx=2
+XQ4a out_n bq4 eb gnd npn13G2 Nx=2          $ 75% side of pair b
+XQ4b out_n bq4 eb gnd npn13G2 Nx=2
+XQ4c out_n bq4 eb gnd npn13G2 Nx=2
+XQ4d out_n bq4 eb gnd npn13G2 Nx=2
+
+* estimated wire loads, removed once drawn
+Cwea ea gnd 10f                             $ wire load: gm collector to quad emitters
+Cweb eb gnd 10f                             $ wire load
+Cwop out_p gnd 15f                          $ wire load: quad collectors to core edge
+Cwon out_n gnd 15f                          $ wire load
+.ends doubler_core

@@ -1,0 +1,17 @@
+* sonde-doubler top level
+.subckt sonde_doubler in_p in_n out_p out_n iref test rst_n clk
++ code0 code1 code2 code3 code4 code5 done atest vcc vdd_dig gnd
+
+* signal path and duty-cycle loop
+Xpath in_p in_n out_p out_n iref test vdac sense_a sense_b vb_ref vos_n atest vcc vdd_dig gnd doubler_path
+
+* test-mode offset search
+Xdac vb_ref code0 code1 code2 code3 code4 code5 vdac iref vcc vdd_dig gnd test_dac
+Xcmp sense_a sense_b strobe cmp iref vcc vdd_dig gnd test_comparator
+
+* SAR controller, co-simulated; the bench defines the models sar_logic, logic_in and logic_out
+Ain [clk rst_n test cmp] [clk_d rst_n_d test_d cmp_d] logic_in
+Asar [clk_d rst_n_d test_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d] sar_logic
+Aout [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d]
++ [code5 code4 code3 code2 code1 code0 strobe done] logic_out
+.ends sonde_doubler
