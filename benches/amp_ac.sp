@@ -54,21 +54,15 @@ let i_supply_ua = -1e6*i(Vcc_loop)
 print offset_mv i_supply_ua
 
 * loop gain of the follower
-* Preset the measured vectors because a failed measure keeps the old value.
+* A measure that finds nothing voids the run, so no figure is printed from a stale value.
 echo "amp_ac: loop gain"
 ac dec 50 1 10g
 let loop_gain = -v(out_loop)/v(inn_loop)
 let loop_db = db(loop_gain)
 let loop_phase = 180*cph(loop_gain)/pi
-let unity_hz = -1
-let phase_unity = 0
-let phase_100mhz = 0
 meas ac unity_hz when loop_db=0 cross=1
 meas ac phase_unity find loop_phase at=unity_hz
 meas ac phase_100mhz find loop_phase at=100e6
-if unity_hz < 0
-  echo "amp_ac: no unity-gain crossing found"
-end
 let dc_gain_db = loop_db[0]
 let gbw_mhz = unity_hz/1e6
 let pm_deg = 180+phase_unity
@@ -80,8 +74,6 @@ echo "amp_ac: follower step"
 tran 0.1n 1u
 linearize v(out_step)
 let slope_vus = deriv(v(out_step))/1e6
-let fall_vus = 0
-let rise_vus = 0
 meas tran fall_vus min slope_vus from=100n to=500n
 meas tran rise_vus max slope_vus from=500n to=1u
 let slew_vus = -fall_vus
@@ -89,6 +81,7 @@ if rise_vus < slew_vus
   let slew_vus = rise_vus
 end
 print slew_vus
+rusage time
 .endc
 
 .end

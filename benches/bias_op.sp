@@ -33,5 +33,6 @@ let vce_follower = v(vcc) - v(xdp.xbuffer.ep)
 let vce_bias_diode = v(vb_ref) - v(xdp.xbias.n1)
 let vce_bias_gm = v(xdp.vb_gm) - v(xdp.xbias.eg)
 print vce_quad_25 vce_quad_75 vce_gm vce_replica_25 vce_replica_75 vce_follower vce_bias_diode vce_bias_gm
+rusage time
 .endc
 .end

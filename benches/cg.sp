@@ -74,5 +74,6 @@ wrdata cg_open_$step v(out_p) v(out_n) v(vos_n) v(vb_ref)
 print code > cg_code_$step
 echo "cg: open-loop step $step done"
 end
+rusage time
 .endc
 .end

@@ -1,4 +1,4 @@
-cmp_tran bench
+cmp_tran bench: comparator offset, decision time and kickback on filtered sense nodes
 
 * set supplies
 Vvcc vcc 0 {vdd}
@@ -7,7 +7,7 @@ Vdig vdd_dig 0 {vdd_dig}
 * make vbn from a V/R reference
 Vref ref 0 1.2
 Vsense ref ref_r 0
-XRref ref_r 0 0 rppd w=1u l=46.5u
+XRref ref_r 0 0 rppd w=1u l=46.4u
 Fbias 0 vbn Vsense 1
 XMbias vbn vbn 0 0 sg13_hv_nmos w=10u l=1u ng=2
 
@@ -32,9 +32,6 @@ Vstrobe strobe 0 PULSE(0 {vdd_dig} 2.5n 50p 50p 2.45n 5n)
 X1 inp inn strobe cmp vbn vcc vdd_dig 0 test_comparator
 Cload cmp 0 5f
 
-* use gear to avoid MOS timestep failures
-.options method=gear reltol=1e-4
-
 .control
 set num_threads=1
 save v(inp) v(inn) v(strobe) v(cmp) v(vdd_dig) i(Vvcc) i(Vdig)
@@ -47,39 +44,25 @@ let edge = 25p
 
 * measure decision time at 2 mV
 echo "measuring decision time"
-let t_fall = -1
-let t_rise = -1
 meas tran t_fall when v(cmp)=$&half fall=1 from=7.5n to=10n
 meas tran t_rise when v(cmp)=$&half rise=1 from=12.5n to=15n
 let decide_fall = t_fall - 7.5n - edge
 let decide_rise = t_rise - 12.5n - edge
 let decide_ns = 1e9*max(decide_fall, decide_rise)
-if t_fall < 0
-  let decide_ns = 99
-end
-if t_rise < 0
-  let decide_ns = 99
-end
 
 * find offset from the ramp
 echo "measuring offset"
-let t_low = -1
-let t_flip = -1
-let offset_mv = 99
+* A measure that finds nothing voids the run, so no figure is printed from a stale value.
 meas tran t_low when v(cmp)=$&half fall=1 from=17.5n to=20n
 meas tran t_flip when v(cmp)=$&half rise=1 from=17.5n to=120n
-if t_flip > 0
-  let index = floor((t_flip - 2.5n)/period)
-  let t_strobe = index*period + 2.5n + edge
-  let t_before = t_strobe - period
-  let difference = v(inp) - v(inn)
-  meas tran v_flip find difference at=$&t_strobe
-  meas tran v_before find difference at=$&t_before
-  let offset_mv = 1e3*(v_flip + v_before)/2
-end
-if t_low < 0
-  let offset_mv = -99
-end
+let index = floor((t_flip - 2.5n)/period)
+let t_strobe = index*period + 2.5n + edge
+let t_before = t_strobe - period
+let difference = v(inp) - v(inn)
+meas tran v_flip find difference at=$&t_strobe
+meas tran v_before find difference at=$&t_before
+let offset_mv = 1e3*(v_flip + v_before)/2
+let offset_abs_mv = abs(offset_mv)
 
 * measure kickback on the filtered inputs
 echo "measuring kickback"
@@ -103,9 +86,11 @@ let i_supply_ua = -1e6*(i_vcc + i_dig)
 
 * report figures
 echo "offset_mv = $&offset_mv"
+echo "offset_abs_mv = $&offset_abs_mv"
 echo "decide_ns = $&decide_ns"
 echo "kickback_mv = $&kickback_mv"
 echo "i_supply_ua = $&i_supply_ua"
+rusage time
 .endc
 
 .end

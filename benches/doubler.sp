@@ -37,5 +37,6 @@ print power_mw sense_ref
 print sense_ref > doubler_op.txt
 wrdata doubler.txt v(out_p) v(out_n) v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref)
 echo "doubler: transient written"
+rusage time
 .endc
 .end

@@ -7,7 +7,7 @@ Vdig vdd_dig 0 {vdd_dig}
 * V/R reference current
 Vref_bg ref_bg 0 1.2
 Vref_sense ref_bg ref_r 0
-XRref ref_r 0 0 rppd w=1u l=45.88u
+XRref ref_r 0 0 rppd w=1u l=46.4u
 Vcc_ref vcc_ref 0 {vdd}
 Firef vcc_ref iref Vref_sense 1
 

@@ -43,5 +43,6 @@ tran 2p 15n 0 2p
 wrdata flatness_$f v(out_p) v(out_n) v(sense_a) v(sense_b)
 echo "flatness: $f done"
 end
+rusage time
 .endc
 .end

@@ -39,5 +39,6 @@ meas ac phase_cross find loop_phase at=f_cross
 let pm_deg = 180 + phase_cross
 let f_cross_mhz = f_cross / 1e6
 print pm_deg f_cross_mhz dc_loop_db
+rusage time
 .endc
 .end

@@ -28,8 +28,17 @@ def main():
                              ["ia1", "ia2", "ib1", "ib2", "dvb_a", "dvb_b", "sense_ref"])
     wave = postlib.read("rf.txt", VECTORS)
     t = wave["time"]
-    lock = postlib.locked_from(t, wave["sense_a"], wave["sense_b"], op["sense_ref"])
-    postlib.emit("lock_found_ns", lock * 1e9)
+    # An unlocked run still gives its figures from the end of the record, where they fail their
+    # rows, and the rf_locked row fails with them.
+    try:
+        lock = postlib.locked_from(t, wave["sense_a"], wave["sense_b"], op["sense_ref"])
+    except measure.MeasureError as error:
+        print(f"post_rf: no lock: {error}")
+        lock = t[-1] - postlib.WINDOW_PERIODS / postlib.FIN_HZ
+        postlib.emit("locked", 0)
+    else:
+        postlib.emit("locked", 1)
+        postlib.emit("lock_found_ns", lock * 1e9)
 
     h1, h2 = postlib.output_harmonics(t, wave["out_p"], wave["out_n"])
     postlib.emit("pout_dbm", measure.power_dbm(h2, 100.0))

@@ -59,5 +59,6 @@ wrdata rf.txt v(out_p) v(out_n) v(sense_a) v(sense_b) v(vos_n) v(vb_ref) v(vcc)
 + v(xdp.xreplica.ca) v(xdp.xreplica.cb) v(xdp.xreplica.er)
 + v(xdp.xbuffer.ep) v(xdp.xbuffer.en) v(xdp.xbias.n1) v(xdp.xbias.eg)
 echo "rf: transient written"
+rusage time
 .endc
 .end

@@ -31,5 +31,6 @@ meas tran code_found find code at=99n
 let search_ns = (t_done - t_test) * 1e9
 let strobe_delay_ns = (t_strobe - t_test) * 1e9
 print search_ns strobe_delay_ns code_found
+rusage time
 .endc
 .end

@@ -30,5 +30,6 @@ let q_loaded = f_peak / (f_high - f_low)
 let f0_ghz = f_peak / 1e9
 let zpeak_ohm = zpeak
 print q_loaded f0_ghz zpeak_ohm
+rusage time
 .endc
 .end

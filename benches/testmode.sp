@@ -32,5 +32,6 @@ print sense_ref > testmode_op.txt
 wrdata testmode.txt v(test) v(done) v(atest) v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref)
 + v(xdut.vdac) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 echo "testmode: transient written"
+rusage time
 .endc
 .end
