@@ -40,7 +40,7 @@ signoff: all
 
 # README results table from the last full run
 readme: venv
-	$(PYTHON) doc/results_table.py build/signoff/doubler/report.json README.md
+	$(PYTHON) doc/results_table.py build/signoff/doubler README.md
 
 clean:
 	rm -rf build

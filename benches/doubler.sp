@@ -26,7 +26,8 @@ Xdut in_p in_n out_p out_n iref test rst_n clk code0 code1 code2 code3 code4 cod
 set num_threads=1
 save v(out_p) v(out_n) v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vdac) v(xdut.vb_ref)
 + v(vcc) v(vdd_dig) i(Vcc) i(Vdig)
-tran 2p 70n 0 2p
+* A 2.5 ps step keeps this run near 8 CPU minutes at typical.
+tran 2.5p 70n 0 2.5p
 
 * DC power over the last 10 ns
 meas tran icc avg i(Vcc) from=60n to=70n

@@ -4,8 +4,8 @@ lock_hi bench: lock of the doubler path from zero offset, for the +3 dBm row
 .include $ROOT/benches/fixture.inc
 
 * zero offset at the start
-* The operating point is taken in test mode with vdac tied to vb_ref, where the amplifier follows
-* vb_ref, so vos_n starts at zero offset with the amplifier settled. TEST falls at t = 0.
+* The operating point is taken in test mode with vdac tied to vb_ref (the DAC at CODE 0), where the
+* amplifier follows vb_ref, so vos_n starts at zero offset with the amplifier settled. TEST falls at t = 0.
 Vtest test 0 pwl(0 {vdd_dig} 50p 0)
 
 * device under test

@@ -22,14 +22,27 @@ Coil coupling with the wrong sign
 Quad off-side VCE of 1.83 V
    At 2.625 V and +3 dBm (tt) the off-side quad device reached 1.83 V, against 1.6 V, once the tank
    impedance was raised: the collectors swung about 0.6 V a side. D was lowered from 1.21 V to
-   1.05 V, the centre-tap feed raised from 5 to 12 ohm and the load resistor lowered from 440 to
-   330 ohm differential. The rf bench then read 1.569 V at tt and 1.557 V at fast_cold, with the
-   gm devices at 1.57 V, so D cannot move further up or down without one of them failing.
+   about 1.07 V, the centre-tap feed raised from 5 to 12 ohm and the load resistor lowered from
+   440 to 330 ohm differential.
+
+gm device VCE of 1.63 V
+   With D lowered, the gm devices became the worst at +3 dBm: 1.60 to 1.63 V at slow_cold and tt,
+   because their emitters swing down to within 0.15 V of ground while the quad emitters swing up.
+   I_DC R_E was raised from 0.45 to 0.55 V (220 ohm an instance), which lifts the emitter trough.
+   The rf bench then read at most 1.52 V over the corners, with the gm devices' least VCE still
+   0.55 V.
 
 vb_ref source out of saturation
    With D at 1.05 V the PMOS that feeds the reference diode has only D - V_BE across it, 0.14 V at
    slow_cold. The source now comes from its own mirror in weak inversion (800 um), which stays
    saturated near 0.1 V. bias_op prints the diode current at every corner.
+
+D moved by the DAC's load
+   n1 takes the reference diode's current, so every current drawn from vb_ref moves D by that
+   current times R_D. With 12.1 kOhm a 20 uA load moved D by 240 mV, and with the first DAC's
+   0.4 mA string the benches without the DAC read D 86 mV lower than the whole circuit. R_D is now
+   214 ohm at 5 mA, and the DAC feeds its own current into vb_ref, so vb_ref carries no net DAC
+   load and the doubler-path benches see the same D as the whole circuit.
 
 Bias sinks off in the first run
    The bias block first exported a vbn port that nothing drove, so every sink was off. The IREF
@@ -57,8 +70,38 @@ Analytic start far from lock
    locked offset at +3 dBm and slow_hot needed 23 ns to lock. The quad drive ratio in the formula
    is now 0.54, the divider's 0.66 times the input loading's 0.82 at 12 GHz.
 
+Amplifier
+   The first error amplifier had a 0.6 kOhm nulling resistor, under 1/gm of its output device,
+   which left a right-half-plane zero and 76 degrees of extra lag at 100 MHz; it is now 2.1 kOhm.
+   A 75 um output device was barely saturated at the top of the vos_n range (56 dB of gain); it is
+   now 150 um long 0.5 um, which gives 61 to 64 dB. The input pair's drains sit one PMOS V_SG below
+   VCC while the inputs sit 0.35 V below it, so the mirror is wide and short for a V_SG of 0.78 to
+   0.89 V, which keeps the pair saturated.
+
 Test mode and logic
 -------------------
+
+String DAC too slow to settle and to simulate
+   The first DAC was the planned 64-tap rppd string with a 6-level PMOS tree (176 MOS, 0.4 mA in
+   25 ohm units to keep its output resistance under 4 kOhm). A 32-code step took 17 to 23 ns to
+   settle to 0.5 LSB against the 7.5 ns that a SAR bit allows: the step pushes charge into the
+   string, whose taps recover through vb_ref with about 15 ns of time constant. It also cost about
+   9 s of CPU a simulated ns, which put the whole-circuit doubler bench at 15 CPU minutes. It was
+   replaced by a binary current-steering DAC: six bit currents from IREF, steered into a 973 ohm
+   resistor from vb_ref or into a matching dump resistor, so the load on vb_ref does not depend on
+   the code. It has 81 MOS, settles in 1.7 to 4.1 ns and has 1 kOhm of output resistance.
+
+DAC step moved with the MOS corner
+   The bit currents first came from vbn through fingers of other widths, which gave 0.43 LSB of
+   DNL, and the mirrors' drain-voltage gain moved the step by 6.5% over corners. The bits now use
+   one 1 um finger under a local gate line, and the mirrors are 2 um long: DNL is 0.01 LSB and
+   the step spread is 4% (-2.0% at slow_hot to +1.9% at fast_cold), still at the edge of the 2%
+   band. A cascode on the bit currents is the next step.
+
+Comparator kept repeating its last decision
+   The latch outputs first drove a NAND hold latch on VDD_DIG directly, so their load depended on
+   the last result and the latch repeated it. Both outputs are now buffered. The hold latch moved
+   to VCC because the thick-oxide logic on 1.08 V was too slow (2 ns at tt).
 
 SAR advanced twice a clock edge
    With a fine time step the SAR's search ran one cycle a bit instead of two. The clock bridge had

@@ -16,10 +16,10 @@ XQgp1 ea bgm_p egp1 gnd npn13G2 Nx=2        $ 2.5 mA at 1.25 mA/finger, near pea
 XQgp2 ea bgm_p egp2 gnd npn13G2 Nx=2        $ second instance averages the area spread
 XQgn1 eb bgm_n egn1 gnd npn13G2 Nx=2        $ 2.5 mA at 1.25 mA/finger
 XQgn2 eb bgm_n egn2 gnd npn13G2 Nx=2        $ second instance
-XRegp1 egp1 gnd gnd rppd w=4u l=2.5u        $ 180 ohm: 0.45 V at 2.5 mA, I_DC R_E held by the V/R bias
-XRegp2 egp2 gnd gnd rppd w=4u l=2.5u        $ 180 ohm
-XRegn1 egn1 gnd gnd rppd w=4u l=2.5u        $ 180 ohm
-XRegn2 egn2 gnd gnd rppd w=4u l=2.5u        $ 180 ohm
+XRegp1 egp1 gnd gnd rppd w=4u l=3.115u      $ 220 ohm: 0.55 V at 2.5 mA lifts the emitter trough, so VCE stays under 1.6 V at +3 dBm
+XRegp2 egp2 gnd gnd rppd w=4u l=3.115u      $ 220 ohm
+XRegn1 egn1 gnd gnd rppd w=4u l=3.115u      $ 220 ohm
+XRegn2 egn2 gnd gnd rppd w=4u l=3.115u      $ 220 ohm
 
 * quad drive dividers, 0.7 of the input at the bases
 XCq1 in_p bq1 cap_cmim w=13.7u l=13.7u      $ 280 fF series leg
