@@ -36,6 +36,7 @@ save v(start) v(vb_ref) v(xdp.xamp.stage1) v(sense_a) v(sense_b)
 * operating point with no drive in normal mode
 op
 let sense_ref = v(sense_a) - v(sense_b)
+set sense_start = $&sense_ref
 let vos_init = v(vb_ref) - v(start)
 let stage_init = v(xdp.xamp.stage1)
 alterparam vos_init = $&vos_init
@@ -43,19 +44,23 @@ alterparam stage_init = $&stage_init
 reset
 
 * closed loop
-save v(out_p) v(out_n) v(sense_a) v(sense_b) v(vos_n) v(vb_ref)
+save v(out_p) v(out_n) v(sense_a) v(sense_b) v(vos_n) v(vb_ref) v(xdp.xamp.stage1)
 tran 2p 20n 0 2p
 wrdata cg_closed v(out_p) v(out_n) v(sense_a) v(sense_b) v(vos_n) v(vb_ref)
 let vos_diff = v(vb_ref) - v(vos_n)
 meas tran vos_closed avg vos_diff from=18n to=20n
 let code_closed = floor(vos_closed / 0.01 + 0.5)
+let sense_ref = $sense_start
 print sense_ref code_closed > cg_closed.txt
 print code_closed
+set code_start = $&code_closed
 
 * open loop: five codes two LSB apart, each from the DC point in test mode
+* The start is the operating point of the code itself, so the transient's .ic holds the follower
+* where it has settled.
 alterparam test_level = 1
 foreach step -4 -2 0 2 4
-let code = code_closed + $step
+let code = $code_start + $step
 let b0 = code - 2 * floor(code / 2)
 let b1 = floor(code / 2) - 2 * floor(code / 4)
 let b2 = floor(code / 4) - 2 * floor(code / 8)
@@ -68,9 +73,17 @@ alterparam bit2 = $&b2
 alterparam bit3 = $&b3
 alterparam bit4 = $&b4
 alterparam bit5 = $&b5
+set code_now = $&code
+reset
+op
+let vos_init = v(vos_n)
+let stage_init = v(xdp.xamp.stage1)
+alterparam vos_init = $&vos_init
+alterparam stage_init = $&stage_init
 reset
 tran 2p 10n 0 2p
 wrdata cg_open_$step v(out_p) v(out_n) v(vos_n) v(vb_ref)
+let code = $code_now
 print code > cg_code_$step
 echo "cg: open-loop step $step done"
 end

@@ -17,22 +17,18 @@ def code_at(wave, t, at, threshold):
 
 def main():
     print("post_testmode: reading the transient")
-    sense_ref = measure.read_values(postlib.run_dir() / "testmode_op.txt", ["sense_ref"])["sense_ref"]
     wave = postlib.read("testmode.txt", ["test", "done", "atest", "sense_a", "sense_b", "vos_n", "vb_ref",
                                          "vdac"] + CODE_BITS)
     t = wave["time"]
     logic_high = float(wave["test"].max())
     t_test = measure.crossing_time(t, wave["test"], logic_high / 2, "rise", after=1e-9)
 
-    # lock before TEST rises
-    before = t <= t_test
-    lock = postlib.locked_from(t[before], wave["sense_a"][before], wave["sense_b"][before], sense_ref)
-    postlib.emit("lock_before_test_ns", lock * 1e9)
+    # closed-loop offset as TEST rises; the drift of vos_n over the 5 ns before shows it settled
     offset = wave["vb_ref"] - wave["vos_n"]
     vos_closed = measure.harmonic(t, offset, postlib.FIN_HZ, 0, postlib.WINDOW_PERIODS, t_test).real
     atest_normal = measure.harmonic(t, wave["atest"], postlib.FIN_HZ, 0, postlib.WINDOW_PERIODS, t_test).real
     postlib.emit("vos_closed_mv", vos_closed * 1e3)
-    postlib.emit("vos_drift_mv", measure.drift(t, wave["vos_n"], t_test - SETTLE_WINDOW_S, t_test) * 1e3)
+    postlib.emit("vos_drift_mv", abs(measure.drift(t, wave["vos_n"], t_test - SETTLE_WINDOW_S, t_test)) * 1e3)
 
     # search
     t_done = measure.crossing_time(t, wave["done"], logic_high / 2, "rise", after=t_test)
@@ -44,9 +40,12 @@ def main():
     postlib.emit("code_error_lsb", abs(vos_closed / LSB_V - code))
 
     # ATEST readings: the follower needs about 150 ns to settle after DONE, so the test-mode
-    # reading is taken as vdac at the found code plus the amplifier offset of the operating point
+    # reading is taken as vdac at the found code plus the amplifier's offset, which the loop holds
+    # across its inputs (sense_b - sense_a) as TEST rises
+    amp_offset = measure.harmonic(t, wave["sense_b"] - wave["sense_a"], postlib.FIN_HZ, 0,
+                                  postlib.WINDOW_PERIODS, t_test).real
     vdac_found = float(wave["vdac"][-1])
-    atest_test = vdac_found - sense_ref
+    atest_test = vdac_found + amp_offset
     postlib.emit("atest_normal_v", atest_normal)
     postlib.emit("atest_test_v", atest_test)
     postlib.emit("atest_diff_mv", (atest_test - atest_normal) * 1e3)

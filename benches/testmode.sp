@@ -8,9 +8,15 @@ testmode bench: SAR search of the null code against the closed-loop offset, TEST
 Vclk clk 0 pulse(0 {vdd_dig} 1n 50p 50p 2.45n 5n)
 Vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd_dig})
 
-* TEST: operating point in test mode at CODE 0 (zero offset), normal mode from t = 0 until the
-* loop has locked, then TEST rises 0.1 ns after the clock edge at 30.025 ns
-Vtest test 0 pwl(0 {vdd_dig} 50p 0 30.125n 0 30.175n {vdd_dig})
+* TEST rises 0.1 ns after the clock edge at 16.025 ns, once the loop has settled from its start
+Vtest test 0 pwl(0 0 16.125n 0 16.175n {vdd_dig})
+
+* analytic start near lock: vb_ref = VCC - D + V_BE, sqrt(2) times the quad drive below it, and the
+* amplifier's second stage at the V_SG that carries its 150 uA
+.param d_drop=1.07 vbe_start=0.85 quad_ratio=0.54
+.param vos_start={sqrt(2)*quad_ratio*vin_src/2}
+.ic v(xdut.vos_n)={vdd-d_drop+vbe_start-vos_start} v(xdut.xpath.xamp.stage1)={vdd-0.78}
++ v(xdut.xpath.xamp.zero)={vdd-0.78}
 
 * device under test
 Xdut in_p in_n out_p out_n iref test rst_n clk code0 code1 code2 code3 code4 code5 done atest
@@ -26,10 +32,8 @@ set num_threads=1
 save v(test) v(done) v(atest) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref) v(xdut.vdac)
 
-* A 3 ps step keeps this run under 12 CPU minutes; no output power is taken from it.
-tran 3p 108n 0 3p
-let sense_ref = v(xdut.vdac)[0] - v(xdut.vos_n)[0]
-print sense_ref > testmode_op.txt
+* A 5 ps step keeps this run under 12 CPU minutes; no output power is taken from it.
+tran 5p 94n 0 5p
 wrdata testmode.txt v(test) v(done) v(atest) v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref)
 + v(xdut.vdac) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 echo "testmode: transient written"

@@ -36,9 +36,10 @@ covers it. Every bench named here runs in CI.
      - The DAC step follows the rppd sheet and moves the null code by 2.3 to 2.7 LSB at the
        extreme corners.
      - high
-     - The step is IREF times R_unit with the V/R IREF, and the units are wide enough that their
-       heads stay under 3%.
-     - ``dac_op`` prints the mean step at every corner; row ``dac_step``.
+     - The step is a current from IREF times an rppd resistor, so it holds with the V/R IREF. The
+       planned string DAC was replaced by a current-steering DAC (design notes) whose step is the
+       bit unit, 10.3 uA, times 973 ohm.
+     - ``dac`` prints the mean step at every corner; row ``dac_step``.
    * - DR4
      - TEST rising just after a clock edge makes the search end after 80 ns.
      - high
