@@ -26,12 +26,13 @@ Xdut in_p in_n out_p out_n iref test rst_n clk code0 code1 code2 code3 code4 cod
 set num_threads=1
 save v(out_p) v(out_n) v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vdac) v(xdut.vb_ref)
 + v(vcc) v(vdd_dig) i(Vcc) i(Vdig)
-* A 2.5 ps step keeps this run near 8 CPU minutes at typical.
-tran 2.5p 70n 0 2.5p
+* The record runs 4 ns past the 60 ns lock limit, which is enough to judge it and keeps the run
+* near 10 CPU minutes.
+tran 3p 64n 0 3p
 
 * DC power over the last 10 ns
-meas tran icc avg i(Vcc) from=60n to=70n
-meas tran idig avg i(Vdig) from=60n to=70n
+meas tran icc avg i(Vcc) from=54n to=64n
+meas tran idig avg i(Vdig) from=54n to=64n
 let power_mw = -(icc * v(vcc)[0] + idig * v(vdd_dig)[0]) * 1e3
 let sense_ref = v(xdut.vdac)[0] - v(xdut.vos_n)[0]
 print power_mw sense_ref

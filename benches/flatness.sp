@@ -39,7 +39,7 @@ save v(out_p) v(out_n) v(sense_a) v(sense_b)
 foreach f 10e9 11e9 12e9 13e9 14e9
 alterparam fin = $f
 reset
-tran 2p 15n 0 2p
+tran 2p 20n 0 2p
 wrdata flatness_$f v(out_p) v(out_n) v(sense_a) v(sense_b)
 echo "flatness: $f done"
 end

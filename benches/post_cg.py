@@ -33,7 +33,11 @@ def main():
 
     code_best, pout_best = measure.best_point(codes, pout)
     postlib.emit("code_best", code_best)
-    postlib.emit("loss_db", pout_best - pout_closed)
+    postlib.emit("loss_raw_db", pout_best - pout_closed)
+
+    # The closed loop sits between the sweep's 2 LSB points and can beat its best by a few
+    # hundredths of a dB; it is then no distance below the best.
+    postlib.emit("loss_db", postlib.shortfall_db(pout_best, pout_closed))
 
 
 if __name__ == "__main__":

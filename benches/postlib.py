@@ -56,6 +56,11 @@ def output_harmonics(t, out_p, out_n, fin=FIN_HZ, t_end=None):
     return abs(h1), abs(h2)
 
 
+def shortfall_db(best_db, value_db):
+    """How far value lies below best; a value above best lies no distance below it."""
+    return max(best_db - value_db, 0.0)
+
+
 def emit(name, value, digits=4):
     if not math.isfinite(value):
         raise measure.MeasureError(f"{name} is not finite")

@@ -8,8 +8,8 @@ testmode bench: SAR search of the null code against the closed-loop offset, TEST
 Vclk clk 0 pulse(0 {vdd_dig} 1n 50p 50p 2.45n 5n)
 Vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd_dig})
 
-* TEST rises 0.1 ns after the clock edge at 16.025 ns, once the loop has settled from its start
-Vtest test 0 pwl(0 0 16.125n 0 16.175n {vdd_dig})
+* TEST rises 0.1 ns after the clock edge at 31.025 ns, once the loop has settled from its start
+Vtest test 0 pwl(0 0 31.125n 0 31.175n {vdd_dig})
 
 * analytic start near lock: vb_ref = VCC - D + V_BE, sqrt(2) times the quad drive below it, and the
 * amplifier's second stage at the V_SG that carries its 150 uA
@@ -32,8 +32,7 @@ set num_threads=1
 save v(test) v(done) v(atest) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 + v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref) v(xdut.vdac)
 
-* A 5 ps step keeps this run under 12 CPU minutes; no output power is taken from it.
-tran 5p 94n 0 5p
+tran 3p 109n 0 3p
 wrdata testmode.txt v(test) v(done) v(atest) v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref)
 + v(xdut.vdac) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 echo "testmode: transient written"

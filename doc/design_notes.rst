@@ -118,3 +118,27 @@ Unknown logic levels at the operating point
    Before its first clock edge the SAR's outputs are unknown, and the output bridges turned that
    into half of VDD_DIG at the DAC's level shifters. The bridges now read an unknown level as 0 V,
    which is CODE 0, the state that reset gives at the first edge.
+
+Benches
+-------
+
+testmode over its CPU budget and too early for lock
+   The first testmode started at zero offset through test mode, as the doubler bench does. The
+   loop locked at 29.7 ns (tt), too late for TEST at 30.1 ns, and the run took 14.5 CPU minutes.
+   It now starts near lock from an analytic .ic; settling is judged by the drift of vos_n before
+   TEST. With TEST at 16.1 ns the loop had not settled at slow_cold and slow_hot (22 and 11 mV of
+   drift, 4.2 LSB of code error at slow_cold), because the analytic vb_ref ignores the diode's
+   temperature coefficient and the start was 70 mV off; TEST now rises at 31.1 ns. The time step
+   is set by the truncation error at 12 GHz, not by the maximum step (3, 4 and 5 ps cost the same),
+   so the run takes 13 to 16 CPU minutes, over the 12 minutes set for one simulation.
+
+flatness undecided at slow_cold
+   Each frequency ran 15 ns from the analytic start, and at slow_cold the loop entered the lock
+   band at 14.9 ns, too late to be judged. Each frequency now runs 20 ns.
+
+cg open-loop points started from the closed-loop state
+   The open-loop runs first kept the .ic of the closed-loop start, so the follower began away
+   from its DC point and drifted through the window. Each code now takes its own operating point
+   in test mode and starts the transient there; the drift over each 10 ns window is printed.
+   ngspice also drops vectors of an earlier plot after a new analysis, so values that outlive an
+   analysis are carried in control-language variables.

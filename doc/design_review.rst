@@ -72,14 +72,18 @@ covers it. Every bench named here runs in CI.
    * - DR8
      - The testmode span does not hold lock from the operating point, settling and the search.
      - medium
-     - testmode starts at zero offset from an operating point in test mode, locks in normal mode
-       and raises TEST at 35.1 ns, after the lock that its post script checks.
-     - ``testmode`` prints the drift of vos_n before TEST rises and the search time.
+     - testmode starts near lock from an analytic .ic on vos_n and the amplifier's internal
+       nodes, and raises TEST 0.1 ns after the clock edge at 31 ns. A second transient is not
+       possible with the co-simulated SAR, so settling is shown by the drift of vos_n before TEST.
+     - ``testmode`` prints the drift of vos_n over the 5 ns before TEST rises (row
+       ``testmode_settled``, under 5 mV) and the search time.
    * - DR9
      - The tester's ATEST reading passes through the amplifier as a follower, whose offset enters
        at gain 1.
      - low
-     - The tester compares ATEST in normal mode with ATEST after DONE, volts with volts.
+     - The tester compares ATEST in normal mode with ATEST after DONE, volts with volts. The
+       follower needs about 150 ns to settle after DONE, so the bench takes the test-mode reading
+       as vdac at the found code plus the amplifier offset that the loop held before TEST.
      - ``testmode`` prints both readings and their difference against code times LSB.
    * - R1
      - Lock could pass at 59 ns for a loop that needs 93 ns, if lock were judged against the
