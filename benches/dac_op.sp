@@ -108,5 +108,6 @@ echo "settle_fall_ns = $&settle_fall"
 echo "settle_rise_ns = $&settle_rise"
 echo "settle_ns = $&settle_ns"
 echo "dac_op: done"
+rusage time
 .endc
 .end

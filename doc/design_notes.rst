@@ -130,7 +130,10 @@ testmode over its CPU budget and too early for lock
    drift, 4.2 LSB of code error at slow_cold), because the analytic vb_ref ignores the diode's
    temperature coefficient and the start was 70 mV off; TEST now rises at 31.1 ns. The time step
    is set by the truncation error at 12 GHz, not by the maximum step (3, 4 and 5 ps cost the same),
-   so the run takes 13 to 16 CPU minutes, over the 12 minutes set for one simulation.
+   so the run takes 15 to 19 CPU minutes in a full run, over the 12 minutes set for one
+   simulation. The whole-circuit doubler bench, shortened to 64 ns, takes 12 to 15 minutes. Both
+   carry the co-simulated SAR, so neither can be split into shorter transients; a cheaper
+   comparator and DAC level shifters are the remaining levers.
 
 flatness undecided at slow_cold
    Each frequency ran 15 ns from the analytic start, and at slow_cold the loop entered the lock
