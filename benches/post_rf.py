@@ -28,8 +28,8 @@ def main():
                              ["ia1", "ia2", "ib1", "ib2", "dvb_a", "dvb_b", "sense_ref"])
     wave = postlib.read("rf.txt", VECTORS)
     t = wave["time"]
-    # An unlocked run still gives its figures from the end of the record, where they fail their
-    # rows, and the rf_locked row fails with them.
+    # An unlocked run still prints its figures, from the last window of the record, and the
+    # rf_locked rows fail with it.
     try:
         lock = postlib.locked_from(t, wave["sense_a"], wave["sense_b"], op["sense_ref"])
     except measure.MeasureError as error:
