@@ -25,8 +25,8 @@ def main():
 
     # closed-loop offset as TEST rises; the drift of vos_n over the 5 ns before shows it settled
     offset = wave["vb_ref"] - wave["vos_n"]
-    vos_closed = measure.harmonic(t, offset, postlib.FIN_HZ, 0, postlib.WINDOW_PERIODS, t_test).real
-    atest_normal = measure.harmonic(t, wave["atest"], postlib.FIN_HZ, 0, postlib.WINDOW_PERIODS, t_test).real
+    vos_closed = postlib.window_mean(t, offset, t_test)
+    atest_normal = postlib.window_mean(t, wave["atest"], t_test)
     postlib.emit("vos_closed_mv", vos_closed * 1e3)
     postlib.emit("vos_drift_mv", abs(measure.drift(t, wave["vos_n"], t_test - SETTLE_WINDOW_S, t_test)) * 1e3)
 
@@ -42,8 +42,7 @@ def main():
     # ATEST readings: the follower needs about 150 ns to settle after DONE, so the test-mode
     # reading is taken as vdac at the found code plus the amplifier's offset, which the loop holds
     # across its inputs (sense_b - sense_a) as TEST rises
-    amp_offset = measure.harmonic(t, wave["sense_b"] - wave["sense_a"], postlib.FIN_HZ, 0,
-                                  postlib.WINDOW_PERIODS, t_test).real
+    amp_offset = postlib.window_mean(t, wave["sense_b"] - wave["sense_a"], t_test)
     vdac_found = float(wave["vdac"][-1])
     atest_test = vdac_found + amp_offset
     postlib.emit("atest_normal_v", atest_normal)

@@ -56,6 +56,11 @@ def output_harmonics(t, out_p, out_n, fin=FIN_HZ, t_end=None):
     return abs(h1), abs(h2)
 
 
+def window_mean(t, v, t_end, fin=FIN_HZ):
+    """Ripple-free mean of v over the measuring window ending at t_end."""
+    return measure.harmonic(t, v, fin, 0, WINDOW_PERIODS, t_end).real
+
+
 def shortfall_db(best_db, value_db):
     """How far value lies below best; a value above best lies no distance below it."""
     return max(best_db - value_db, 0.0)

@@ -2,15 +2,15 @@
 .subckt test_dac vb_ref code0 code1 code2 code3 code4 code5 vdac vbn vcc vdd_dig gnd
 
 * output and dump resistors from vb_ref
-* Every bit's current flows in one of the two, so vb_ref carries a constant 630 uA at any code.
+* Every bit's current flows in one of the two, so vb_ref carries a constant 650 uA at any code.
 XRout vb_ref vdac gnd rppd w=4u l=14.7u                   $ 973 ohm: 10 mV per 10.3 uA, the bit unit with its mirrors' drain-voltage gain
 XRdump vb_ref dump gnd rppd w=4u l=14.7u                  $ 973 ohm: matches XRout so the load on vb_ref holds
 
-* feed the string current back into vb_ref
+* feed the bit currents back into vb_ref
 * vb_ref sits only 0.11 to 0.27 V below VCC, so the feed is a PMOS mirror in weak inversion.
 XMfn feed vbn gnd gnd sg13_hv_nmos w=10u l=1u ng=2        $ 100 uA, the IREF unit
 XMfd feed feed vcc vcc sg13_hv_pmos w=160u l=2u ng=16     $ diode at 0.6 uA/um, weak inversion
-XMfs vb_ref feed vcc vcc sg13_hv_pmos w=1058u l=2u ng=126 $ 660 uA: the sum of the six bit currents
+XMfs vb_ref feed vcc vcc sg13_hv_pmos w=1058u l=2u ng=126 $ 660 uA: the six bit currents (63 x 10.3 uA) with a little over, which the diode takes
 
 * local gate line with 1 um fingers, so every bit is made of the same finger as its reference
 * The mirrors here are 2 um long to halve their drain-voltage gain, which moves the step with corner.

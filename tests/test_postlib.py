@@ -59,3 +59,9 @@ def test_missing_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         postlib.run_dir()
+
+
+def test_window_mean_drops_the_ripple_and_keeps_the_sign():
+    t = np.linspace(0, 4e-9, 20001)
+    v = -0.125 + 0.05 * np.sin(2 * np.pi * FIN * t) + 0.02 * np.cos(2 * np.pi * 2 * FIN * t)
+    assert postlib.window_mean(t, v, t[-1]) == pytest.approx(-0.125, abs=1e-4)
