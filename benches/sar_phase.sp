@@ -16,7 +16,11 @@ Asar [clk_d rst_n_d test_d cmp_d] [c5_d c4_d c3_d c2_d c1_d c0_d strobe_d done_d
 Aout [c5_d c4_d c3_d c2_d c1_d c0_d strobe_d done_d] [c5 c4 c3 c2 c1 c0 strobe done] logic_out
 .model logic_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2}
 .model logic_out dac_bridge out_low=0 out_high={vdd_dig} t_rise=50p t_fall=50p
-.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_controller.vvp"] delay=150p
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_controller.vvp"] delay={sar_logic_delay}
+
+* clock-to-output delays of the routed logic, slow Liberty at both slow corners
+.include $ROOT/spice/sar_logic_delays.inc
+.param sar_logic_delay={vdd_dig < 1.14 ? sar_logic_delay_slow : vdd_dig > 1.26 ? sar_logic_delay_fast : sar_logic_delay_typ}
 
 .control
 set num_threads=1

@@ -13,5 +13,15 @@ Xcmp sense_a sense_b strobe cmp iref vcc vdd_dig gnd test_comparator
 Ain [clk rst_n test cmp] [clk_d rst_n_d test_d cmp_d] logic_in
 Asar [clk_d rst_n_d test_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d] sar_logic
 Aout [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d]
-+ [code5 code4 code3 code2 code1 code0 strobe done] logic_out
++ [code5_q code4_q code3_q code2_q code1_q code0_q strobe_q done_q] logic_out
+
+* output buffers of the routed logic, the kit's transistor netlists
+Xbuf5 code5 code5_q vdd_dig gnd sg13g2_buf_1
+Xbuf4 code4 code4_q vdd_dig gnd sg13g2_buf_1
+Xbuf3 code3 code3_q vdd_dig gnd sg13g2_buf_1
+Xbuf2 code2 code2_q vdd_dig gnd sg13g2_buf_1
+Xbuf1 code1 code1_q vdd_dig gnd sg13g2_buf_1
+Xbuf0 code0 code0_q vdd_dig gnd sg13g2_buf_1
+Xbufs strobe strobe_q vdd_dig gnd sg13g2_buf_8
+Xbufd done done_q vdd_dig gnd sg13g2_buf_1
 .ends sonde_doubler
