@@ -7,6 +7,7 @@ setup_slack_ns, hold_slack_ns and route_violations, and exits non-zero when a
 step fails or a figure cannot be read.
 """
 
+import json
 import os
 import re
 import shutil
@@ -66,18 +67,32 @@ def parse_cell_count(text):
 
 
 def parse_delays(text):
-    """Output port delays from sta_delays.tcl: {port: (instance, cell, pin, ns)}."""
+    """Latest clock-to-pin delay ahead of each output port's driving cell.
+
+    Reads OpenSTA's report_checks -format json and returns
+    {port: (instance, cell, pin, ns)}. The delay runs from the launching edge at
+    the clock port to the input pin of the cell that drives the port.
+    """
+    try:
+        checks = json.loads(text)["checks"]
+    except (ValueError, KeyError, TypeError):
+        raise FlowError("unreadable path report") from None
     delays = {}
-    for line in text.splitlines():
-        if not line.startswith("delay "):
-            continue
-        fields = line.split()
-        if len(fields) != 6:
-            raise FlowError(f"garbled delay line {line!r}")
-        _, port, instance, cell, pin, value = fields
-        delays[port] = (instance, cell, pin, float(value))
+    for check in checks:
+        try:
+            port = check["endpoint"]
+            edge = check["source_clock_path"][0]["arrival"]
+            *_, driver_in, driver_out, end = check["source_path"]
+            if end["pin"] != port or driver_in["instance"] != driver_out["instance"]:
+                raise FlowError(f"the path to {port} does not end in one driving cell")
+            delay = (driver_in["arrival"] - edge) * 1e9
+            entry = (driver_in["instance"], driver_in["cell"], driver_in["pin"], delay)
+        except (KeyError, TypeError, ValueError, IndexError):
+            raise FlowError("garbled path in the report") from None
+        if port not in delays or delay > delays[port][3]:
+            delays[port] = entry
     if not delays:
-        raise FlowError("no output delays in the report")
+        raise FlowError("no output paths in the report")
     return delays
 
 
@@ -100,7 +115,7 @@ def paths(root):
     }
 
 
-def sta(root, corner, script, log, check=None):
+def sta(root, corner, script, log, check=None, extra=None):
     """Run OpenSTA on the routed netlist with one Liberty corner loaded."""
     flow_home = Path(os.environ["FLOW_HOME"])
     where = paths(root)
@@ -113,6 +128,7 @@ def sta(root, corner, script, log, check=None):
     })
     if check:
         env["SAR_CHECK"] = check
+    env.update(extra or {})
     for key in ("SAR_LIBERTY", "SAR_NETLIST", "SAR_SPEF", "SAR_SDC"):
         if not Path(env[key]).is_file():
             raise FlowError(f"missing {env[key]}")
