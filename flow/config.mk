@@ -18,6 +18,10 @@ export DIE_AREA      = 0 0 115.68 115.92
 export CORE_AREA     = 20.16 20.16 95.52 95.76
 export PLACE_DENSITY = 0.5
 
+# Buffer the outputs alone. CMP arrives late in the half period, and an input
+# buffer would add a stage to its path.
+export BUFFER_PORTS_ARGS = -outputs
+
 # the Liberty fanout limit of 8 binds the clock tree's leaves too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
