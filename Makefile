@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 VVP    := build/rtl/sar_controller.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout layout-png sim test pytest signoff readme mismatch30 crossings clean
+.PHONY: all venv rtl layout layout-png sim logic flow logic-delays test pytest signoff readme mismatch30 crossings clean
 
 all: venv rtl layout
 
@@ -37,6 +37,22 @@ layout-png: $(GDS)
 # doubler bench at the typical corner
 sim: all
 	signoff sim signoff/doubler.toml doubler --corner tt
+
+# SAR logic bench and reset test in Icarus, under a second together
+logic:
+	mkdir -p build/tb
+	iverilog -g2012 -o build/tb/sar_bench.vvp benches/sar_bench.sv rtl/sar_controller.sv
+	vvp -n build/tb/sar_bench.vvp
+	iverilog -g2012 -o build/tb/sar_reset.vvp benches/sar_reset.sv rtl/sar_controller.sv
+	vvp -n build/tb/sar_reset.vvp
+
+# SAR controller through ORFS into build/flow, about 3 CPU minutes on one thread
+flow:
+	python3 flow/sar_flow.py
+
+# bench delays of the routed SAR controller into spice/sar_logic_delays.inc
+logic-delays: flow
+	python3 flow/logic_delays.py
 
 # unit tests, then every configuration
 test: pytest signoff

@@ -70,6 +70,25 @@ make mismatch30  # rejection over 30 mismatch samples of another draw, about 12 
 make layout-png  # the layout picture doc/layout.png
 ```
 
+The SAR controller has its own checks, which `signoff run` makes as the benches sar_bench,
+sar_reset and sar_flow:
+
+```
+make logic          # the self-checking bench and the reset test in Icarus, under a second
+make flow           # ORFS from the RTL to the routed design in build/flow, then OpenSTA, about 3 CPU minutes
+make logic-delays   # the flow, then spice/sar_logic_delays.inc from the routed netlist
+```
+
+The bench (`benches/sar_bench.sv`) searches every null from 0 to 63 LSB at five fractions of an
+LSB, each with TEST rising 0.1 ns after and 0.1 ns before a clock edge, then drops TEST and
+asserts reset mid-search. It checks the code against the rounded null, DONE, the six strobes of
+a search and the 80 ns search time, prints `failures = N`, and stops with a non-zero exit on any
+unknown output after reset. The reset test (`benches/sar_reset.sv`) holds reset while the inputs
+are unknown or toggling, then searches, and prints `unknown_outputs = N`. The flow script
+(`flow/sar_flow.py`) runs the stock flow with `flow/config.mk` and `flow/sar_controller.sdc`,
+times the routed netlist with one Liberty corner loaded at a time and a 5% derate, and prints
+`setup_slack_ns` (slow corner), `hold_slack_ns` (fast corner) and `route_violations`.
+
 The rejection rows assume a balanced input: IN_N within 5 degrees of anti-phase with IN_P, at equal
 amplitude. The tailless gm pair passes common-mode current at the fundamental, which the quad's
 windows do not cancel, so an unbalanced drive leaks the fundamental (the `rf_skew` bench shows
@@ -86,8 +105,9 @@ SIGNOFF OPEN while it holds rows.
 |---|---|
 | `spice/` | one block a file; `doubler_path.spice` and `sonde_doubler.spice` are the levels above |
 | `rtl/` | the SAR controller in SystemVerilog |
+| `flow/` | the SAR controller's OpenROAD configuration, constraints, timing scripts and the generator of its bench delays |
 | `layout/` | the klayout.db script that draws the doubler core, and the script of its picture |
-| `benches/` | plain ngspice benches, their post scripts and the measurement module |
+| `benches/` | plain ngspice benches, their post scripts and the measurement module; the SAR controller's SystemVerilog bench and reset test |
 | `signoff/` | the configurations, the locked limits and the pending list; `signoff/crossings/` holds the crossed corners that `make crossings` runs |
 | `tests/` | pytest tests of the measurement code, and planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and the generator of the results below |
