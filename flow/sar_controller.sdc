@@ -8,8 +8,12 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_clock_transition 0.05 [get_clocks clk]
 
 # drives and loads
+# STROBE drives 7.2 um2 of thick-oxide gate in the comparator's level shifter,
+# and CODE[5] 8 um2 in the DAC's switch, at about 5 fF/um2 with their wires.
+# DONE leaves the IP for the tester.
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs]
-set_load 0.01 [all_outputs]
+set_load 0.04 [get_ports {strobe code[*]}]
+set_load 0.02 [get_ports done]
 
 # TEST is asynchronous to CLK and enters the two-flop synchroniser only, so it
 # is not timed.
