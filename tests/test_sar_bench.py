@@ -1,0 +1,79 @@
+"""Tests that the SAR bench and reset test catch broken controllers"""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = (ROOT / "rtl" / "sar_controller.sv").read_text()
+
+
+def simulate(bench, rtl_text, tmp_path):
+    """Compile one bench against the given controller source and run it."""
+    rtl = tmp_path / "sar_controller.sv"
+    rtl.write_text(rtl_text)
+    image = tmp_path / f"{bench}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "benches" / f"{bench}.sv"),
+                    str(rtl)], check=True, capture_output=True)
+    return subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+
+
+def figure(result, name):
+    found = re.findall(rf"^{name} = (\d+)$", result.stdout, re.M)
+    assert len(found) == 1, result.stdout[-2000:]
+    return int(found[0])
+
+
+def mutate(old, new):
+    assert RTL.count(old) == 1
+    return RTL.replace(old, new)
+
+
+def test_clean_controller_passes(tmp_path):
+    bench = simulate("sar_bench", RTL, tmp_path)
+    assert bench.returncode == 0
+    assert figure(bench, "failures") == 0
+    reset = simulate("sar_reset", RTL, tmp_path)
+    assert reset.returncode == 0
+    assert figure(reset, "unknown_outputs") == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    # next trial bit one place too far
+    ("| (trial >> 1);", "| (trial >> 2);"),
+    # last decision with the comparator's sign swapped
+    ("code <= cmp ? (code & ~trial) : code;", "code <= cmp ? code : (code & ~trial);"),
+    # strobe on the rising edge, with the code still settling
+    ("always_ff @(negedge clk or negedge rst_n)", "always_ff @(posedge clk or negedge rst_n)"),
+])
+def test_broken_search_fails(tmp_path, old, new):
+    bench = simulate("sar_bench", mutate(old, new), tmp_path)
+    assert figure(bench, "failures") > 0
+
+
+def test_search_that_ignores_test_falling_fails(tmp_path):
+    rtl = mutate("end else if (!test_sync) begin", "end else if (1'b0) begin")
+    bench = simulate("sar_bench", rtl, tmp_path)
+    assert figure(bench, "failures") > 0
+
+
+def test_unknown_output_stops_the_bench(tmp_path):
+    rtl = mutate("            strobe <= 1'b0;\n", "            strobe <= 1'bx;\n")
+    bench = simulate("sar_bench", rtl, tmp_path)
+    assert bench.returncode != 0
+    assert "failures =" not in bench.stdout
+    reset = simulate("sar_reset", rtl, tmp_path)
+    assert figure(reset, "unknown_outputs") > 0
+
+
+def test_synchronous_reset_leaves_unknown_outputs(tmp_path):
+    rtl = RTL.replace("always_ff @(posedge clk or negedge rst_n)", "always_ff @(posedge clk)")
+    reset = simulate("sar_reset", rtl, tmp_path)
+    assert figure(reset, "unknown_outputs") > 0
+
+
+def test_missing_controller_fails_to_build(tmp_path):
+    with pytest.raises(subprocess.CalledProcessError):
+        simulate("sar_bench", "// empty\n", tmp_path)
