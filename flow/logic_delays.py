@@ -1,18 +1,11 @@
 #!/usr/bin/env python3
 # SAR logic delays for the ngspice benches
-"""Writes spice/sar_logic_delays.inc from the routed SAR controller.
-
-Run flow/sar_flow.py first, then this from the project's root. For each Liberty
-corner it times the routed netlist in OpenSTA and keeps the latest clock-to-pin
-delay from CLK to the input of any output port's buffer cell, so the output
-buffers themselves are left to the transistor netlist.
-"""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sar_flow import LIBERTY, FlowError, paths, parse_delays, sta  # noqa: E402
+from sar_flow import FlowError, paths, parse_delays, sta  # noqa: E402
 
 CORNERS = {"typ": "1.20 V 25 C", "slow": "1.08 V 125 C", "fast": "1.32 V -40 C"}
 
@@ -45,6 +38,10 @@ def include_text(delays):
 def main():
     root = Path.cwd()
     work = paths(root)["work"]
+
+    # Time the routed netlist of flow/sar_flow.py at each corner. Delays stop at
+    # the output buffers' inputs because the benches simulate those buffers as
+    # transistors.
     delays = {}
     for corner in CORNERS:
         report = work / f"delays_{corner}.json"
@@ -53,6 +50,8 @@ def main():
         sta(root, corner, "sta_delays.tcl", work / f"sta_delays_{corner}.log",
             extra={"SAR_JSON": str(report)})
         delays[corner] = parse_delays(report.read_text())
+
+    # write the include
     target = root / "spice" / "sar_logic_delays.inc"
     target.write_text(include_text(delays))
     print(f"logic_delays: wrote {target.relative_to(root)}")

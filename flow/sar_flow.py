@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
 # SAR controller through the stock OpenROAD flow
-"""Runs ORFS on rtl/sar_controller.sv and times the routed design in OpenSTA.
-
-Start it from the project's root. Every output goes under build/flow. It prints
-setup_slack_ns, hold_slack_ns and route_violations, and exits non-zero when a
-step fails or a figure cannot be read.
-"""
 
 import json
 import os
