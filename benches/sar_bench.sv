@@ -68,6 +68,7 @@ module sar_bench;
     real done_time = 0.0;
     integer done_edges = 0;
     integer search_strobes = 0;
+    real longest = 0.0;
 
     always @(posedge done) begin
         done_time = $realtime;
@@ -104,6 +105,8 @@ module sar_bench;
             fail($sformatf("%s: DONE never rose", label));
             return;
         end
+        if (done_time - start > longest)
+            longest = done_time - start;
         if (done_time - start > SEARCH_LIMIT)
             fail($sformatf("%s: search took %0.2f ns", label, done_time - start));
         if (code !== expected[5:0])
@@ -203,7 +206,7 @@ module sar_bench;
             searches = searches + 1;
         end
 
-        $display("sar_bench: %0d searches checked", searches);
+        $display("sar_bench: %0d searches checked, the longest took %0.2f ns", searches, longest);
         $display("failures = %0d", failures);
         $finish;
     end
