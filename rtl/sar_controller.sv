@@ -62,12 +62,14 @@ module sar_controller (
         end
     end
 
-    // strobe on the falling edge inside the decide cycle, 7.5 ns after the code moved
-    always_ff @(negedge clk or negedge rst_n) begin
+    // strobe one cycle after the code moved, so the DAC and the replica have settled
+    // The comparator then has the whole next cycle to decide before CMP is registered. A strobe
+    // on the falling edge left it 2.5 ns less its own path, which failed setup at the slow corner.
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             strobe <= 1'b0;
         else
-            strobe <= busy && decide;
+            strobe <= test_sync && busy && !decide;
     end
 
 endmodule

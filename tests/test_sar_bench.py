@@ -45,8 +45,8 @@ def test_clean_controller_passes(tmp_path):
     ("| (trial >> 1);", "| (trial >> 2);"),
     # last decision with the comparator's sign swapped
     ("code <= cmp ? (code & ~trial) : code;", "code <= cmp ? code : (code & ~trial);"),
-    # strobe on the rising edge, with the code still settling
-    ("always_ff @(negedge clk or negedge rst_n)", "always_ff @(posedge clk or negedge rst_n)"),
+    # strobe on the edge that moves the code, with the DAC still settling
+    ("strobe <= test_sync && busy && !decide;", "strobe <= test_sync && busy && decide;"),
 ])
 def test_broken_search_fails(tmp_path, old, new):
     bench = simulate("sar_bench", mutate(old, new), tmp_path)
