@@ -1,0 +1,278 @@
+"""Duty-cycle loop: error amplifier, vos_n load and replica plant
+
+The loop gain is T(s) = A(s) G(s) as in section 2.2.3 (eq. 2.10), where the amplifier's output
+node carries the vos_n load and G(s) is the plant, d(sense_a - sense_b) / d(vos_n), whose DC
+value is the replica's large-signal gain at the drive (eq. 2.14) and whose shape is the sense
+filter's, taken from the no-drive plant.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+from .conversion import ModelError
+
+
+@dataclass
+class Amplifier:
+    """Two stages with Miller compensation through a nulling resistor."""
+
+    gm1: float   # input pair, degenerated
+    g1: float    # first-stage output conductance
+    c1: float    # first-stage node capacitance
+    gz: float    # nulling resistor conductance
+    cc: float    # Miller capacitor
+    gm2: float   # output device
+    g2: float    # output conductance
+    c2: float    # output node capacitance of the amplifier alone
+    cf: float    # output device's gate-drain capacitance, stage1 to out
+
+    def gain(self, frequency, load=None):
+        """v_out / (v_inp - v_inn) with an admittance load on the output node."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        y_load = np.zeros_like(s) if load is None else np.broadcast_to(load, s.shape)
+        gain = np.empty(s.shape, dtype=complex)
+        for index, (sk, yk) in enumerate(zip(s, y_load)):
+            matrix = np.array([
+                [self.g1 + sk * (self.c1 + self.cf) + self.gz, -self.gz, -sk * self.cf],
+                [-self.gz, self.gz + sk * self.cc, -sk * self.cc],
+                [self.gm2 - sk * self.cf, -sk * self.cc, self.g2 + sk * (self.c2 + self.cc + self.cf) + yk],
+            ])
+            gain[index] = np.linalg.solve(matrix, np.array([-self.gm1, 0, 0]))[2]
+        return gain
+
+    @property
+    def dc_gain(self):
+        return self.gm1 * self.gm2 / (self.g1 * self.g2)
+
+    @property
+    def unity_gain_hz(self):
+        return self.gm1 / (2 * math.pi * self.cc)
+
+
+def fit_amplifier(drive, inject, f_max=1e9):
+    """Least-squares fit of the node equations to two AC runs of the amplifier alone.
+
+    drive holds e, stage1, zero and out for an input drive, inject the same for a unit current
+    into the output. Each node's current sum is linear in the nine parameters, and the unit
+    current fixes their scale. The linear solution then starts a fit of the four measured
+    transfer functions themselves, which weighs every frequency alike.
+    """
+    rows, rhs = [], []
+    for run, current in ((drive, 0.0), (inject, 1.0)):
+        keep = np.asarray(run["frequency"]) <= f_max
+        if np.count_nonzero(keep) < 4:
+            raise ModelError("too few amplifier AC points to fit")
+        s = 2j * np.pi * run["frequency"][keep]
+        e, v1, vz, vo = (np.asarray(run[key])[keep] for key in ("e", "stage1", "zero", "out"))
+        zero = np.zeros_like(s)
+        # columns: gm1 g1 c1 gz cc gm2 g2 c2 cf
+        node1 = np.stack([e, v1, s * v1, v1 - vz, zero, zero, zero, zero, s * (v1 - vo)], axis=1)
+        nodez = np.stack([zero, zero, zero, vz - v1, s * (vz - vo), zero, zero, zero, zero], axis=1)
+        nodeo = np.stack([zero, zero, zero, zero, s * (vo - vz), v1, vo, s * vo, s * (vo - v1)], axis=1)
+        for block, value in ((node1, 0.0), (nodez, 0.0), (nodeo, current)):
+            rows.append(block)
+            rhs.append(np.full(block.shape[0], value, dtype=complex))
+    matrix = np.concatenate(rows)
+    target = np.concatenate(rhs)
+
+    # weight each equation by the size of its terms, then refine once with the first estimate
+    weight = 1 / np.maximum(np.abs(matrix).max(axis=1), 1e-30)
+    params = _weighted_solve(matrix, target, weight)
+    terms = np.abs(matrix * params).sum(axis=1) + np.abs(target)
+    params = _weighted_solve(matrix, target, 1 / np.maximum(terms, 1e-30))
+    params = np.maximum(np.abs(params), 1e-18)
+    return _refine(Amplifier(*params), drive, inject, f_max)
+
+
+def _refine(start, drive, inject, f_max):
+    """Fit the node model's own transfer functions to the measured ones in log terms."""
+    keep = np.asarray(drive["frequency"]) <= f_max
+    f = np.asarray(drive["frequency"])[keep]
+    measured = [drive["out"][keep] / drive["e"][keep], drive["stage1"][keep] / drive["e"][keep],
+                inject["out"][keep], inject["stage1"][keep]]
+    if np.any(np.asarray(inject["frequency"])[keep] != f):
+        raise ModelError("the two amplifier runs have different frequency axes")
+
+    def responses(amp):
+        s = 2j * np.pi * f
+        out = []
+        for excitation in ("drive", "inject"):
+            values_out, values_stage1 = [], []
+            for sk in s:
+                matrix = np.array([
+                    [amp.g1 + sk * (amp.c1 + amp.cf) + amp.gz, -amp.gz, -sk * amp.cf],
+                    [-amp.gz, amp.gz + sk * amp.cc, -sk * amp.cc],
+                    [amp.gm2 - sk * amp.cf, -sk * amp.cc, amp.g2 + sk * (amp.c2 + amp.cc + amp.cf)],
+                ])
+                source = np.array([-amp.gm1, 0, 0]) if excitation == "drive" else np.array([0, 0, 1.0])
+                solution = np.linalg.solve(matrix, source)
+                values_out.append(solution[2])
+                values_stage1.append(solution[0])
+            out += [np.array(values_out), np.array(values_stage1)]
+        return out
+
+    def residual(logs):
+        model = responses(Amplifier(*np.exp(logs)))
+        parts = [np.log(m) - np.log(x) for m, x in zip(model, measured)]
+        return np.concatenate([np.concatenate([p.real, p.imag]) for p in parts])
+
+    start_logs = np.log([getattr(start, name) for name in Amplifier.__dataclass_fields__])
+    result = optimize.least_squares(residual, start_logs, method="trf", max_nfev=400, x_scale=1.0)
+    if not np.all(np.isfinite(result.x)):
+        raise ModelError("amplifier fit did not converge")
+    return Amplifier(*np.exp(result.x))
+
+
+def _weighted_solve(matrix, target, weight):
+    a = matrix * weight[:, None]
+    b = target * weight
+    real_a = np.concatenate([a.real, a.imag])
+    real_b = np.concatenate([b.real, b.imag])
+    scale = np.linalg.norm(real_a, axis=0)
+    if np.any(scale == 0):
+        raise ModelError("a parameter of the amplifier fit is not reached by any equation")
+    solution, *_ = np.linalg.lstsq(real_a / scale, real_b, rcond=None)
+    return solution / scale
+
+
+def slew_current(t, out, cc, t_rise, t_fall):
+    """Current that the first stage can push into the Miller capacitor, from the output's slopes."""
+    t = np.asarray(t, dtype=float)
+    out = np.asarray(out, dtype=float)
+    slope = np.gradient(out, t)
+    rise = slope[(t > t_rise) & (t < t_fall)]
+    fall = slope[t > t_fall]
+    if rise.size < 2 or fall.size < 2:
+        raise ModelError("the step record does not cover both edges")
+    return cc * float(rise.max()), cc * float(-fall.min())
+
+
+# rational fits for the plant shape and the vos_n load
+
+@dataclass
+class Poles:
+    """Real-pole, real-zero response with a DC value: dc * prod(1 + s/z) / prod(1 + s/p)."""
+
+    dc: float
+    poles_hz: tuple
+    zeros_hz: tuple = ()
+
+    def response(self, frequency):
+        s = 1j * np.asarray(frequency, dtype=float)
+        value = np.full(s.shape, self.dc, dtype=complex)
+        for zero in self.zeros_hz:
+            value *= 1 + s / zero
+        for pole in self.poles_hz:
+            value /= 1 + s / pole
+        return value
+
+
+def fit_poles(frequency, response, poles, zeros=0, f_max=3e9):
+    """Fit real poles (and zeros) to a measured response, in log magnitude and phase."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    keep = (frequency <= f_max) & (np.abs(response) > 0)
+    if np.count_nonzero(keep) < 2 * (poles + zeros) + 2:
+        raise ModelError("too few points to fit the response")
+    f = frequency[keep]
+    h = response[keep]
+    dc = h[0].real
+    if dc == 0:
+        raise ModelError("the response has no DC value")
+    target = np.log(h / dc)
+    start = np.log(np.geomspace(f[-1] / 30, f[-1], poles + zeros))
+
+    def residual(logs):
+        model = Poles(1.0, tuple(np.exp(logs[:poles])), tuple(np.exp(logs[poles:])))
+        difference = np.log(model.response(f)) - target
+        return np.concatenate([difference.real, difference.imag])
+
+    result = optimize.least_squares(residual, start, method="lm", max_nfev=4000)
+    if not result.success:
+        raise ModelError(f"pole fit failed: {result.message}")
+    fitted = np.exp(result.x)
+    return Poles(dc, tuple(sorted(fitted[:poles])), tuple(sorted(fitted[poles:])))
+
+
+@dataclass
+class Load:
+    """vos_n load: a conductance, a direct capacitance, and capacitance behind a series resistance."""
+
+    g: float
+    c0: float
+    r1: float
+    c1: float
+
+    def admittance(self, frequency):
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return self.g + s * self.c0 + s * self.c1 / (1 + s * self.r1 * self.c1)
+
+
+def fit_load(frequency, impedance, f_max=3e9):
+    frequency = np.asarray(frequency, dtype=float)
+    keep = frequency <= f_max
+    f = frequency[keep]
+    y = 1 / np.asarray(impedance)[keep]
+    g = y[0].real
+    if g <= 0:
+        raise ModelError("the vos_n load has no DC conductance")
+    c_total = np.max(y.imag / (2 * np.pi * f))
+    start = np.log([g, c_total / 2, 1e3, c_total / 2])
+
+    def residual(logs):
+        load = Load(*np.exp(logs))
+        difference = np.log(load.admittance(f)) - np.log(y)
+        return np.concatenate([difference.real, difference.imag])
+
+    result = optimize.least_squares(residual, start, method="lm", max_nfev=4000)
+    if not result.success:
+        raise ModelError(f"load fit failed: {result.message}")
+    return Load(*np.exp(result.x))
+
+
+# the loop
+
+def loop_gain(frequency, amplifier, load, plant_gain, plant_shape):
+    """T = A G: the loaded amplifier times the plant, positive at DC for negative feedback.
+
+    plant_gain is d(sense error)/d(vos_n) at DC, negative in this loop; plant_shape is the
+    plant's normalised response.
+    """
+    amp = amplifier.gain(frequency, load.admittance(frequency))
+    return -plant_gain * amp * plant_shape.response(frequency) / plant_shape.dc
+
+
+def phase_margin(frequency, loop):
+    """Phase margin and crossover of a loop gain that falls through 1 once, phase unwrapped from DC."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.ndim != 1 or frequency.size != loop.size or frequency.size < 3:
+        raise ModelError("frequency and loop must be equal vectors of at least three points")
+    if not np.all(np.isfinite(loop)) or np.any(np.diff(frequency) <= 0):
+        raise ModelError("loop must be finite on an ascending frequency axis")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise ModelError("the loop gain is under 1 at the lowest frequency")
+    if magnitude[-1] >= 1:
+        raise ModelError("the loop gain does not fall under 1 in the frequency range")
+    if loop[0].real <= 0:
+        raise ModelError("the loop gain is not positive at the lowest frequency (positive feedback)")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    index = int(np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[-1])
+
+    # interpolate the crossing in log frequency and log magnitude
+    fraction = np.log(magnitude[index]) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
+    log_f = np.log(frequency[index]) + fraction * (np.log(frequency[index + 1]) - np.log(frequency[index]))
+    crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return 180 + crossing_phase, float(np.exp(log_f))
+
+
+def worst(values):
+    """Key and value of the smallest entry of a mapping."""
+    if not values:
+        raise ModelError("nothing to pick a worst from")
+    key = min(values, key=values.get)
+    return key, values[key]
