@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 VVP    := build/rtl/sar_controller.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout layout-png sim test pytest signoff readme mismatch30 crossings clean
+.PHONY: all venv rtl layout layout-png sim test pytest signoff readme mismatch30 crossings model clean
 
 all: venv rtl layout
 
@@ -61,6 +61,13 @@ CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 crossings: all
 	signoff sim signoff/crossings/crossings.toml tank rf bias_op loopgain lock_hi amp cmp dac \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# model records at typical, outside CI: conversion, band, rejection and lock time
+# Runs the model bench once for its header and netlist, then the model's own block simulations
+# again and the model sweeps, about 4 CPU minutes on one thread.
+model: all
+	signoff sim signoff/doubler.toml model --corner tt -j 1 --out build/model/signoff
+	$(PYTHON) -m model.records build/model/signoff/spec/model/tt build/model
 
 # README results table from the last full run
 readme: venv

@@ -30,12 +30,12 @@ def emit(name, value, digits=4):
     sys.stdout.flush()
 
 
-def sweep_to_null(runner, pin_dbm, tries=3):
+def sweep_to_null(runner, pin_dbm, start, tries=3):
     """Held-offset sweeps until the sense null lies inside one; the null, plant gain and sweep."""
     centre = math.sqrt(2) * QUAD_RATIO * sims.source_amplitude(pin_dbm) / 2
     for _ in range(tries):
         offsets = [centre - SWEEP_STEP_V, centre, centre + SWEEP_STEP_V]
-        sweep = sims.run_offset_sweep(runner, pin_dbm, offsets)
+        sweep = sims.run_offset_sweep(runner, pin_dbm, offsets, start)
         print(f"model: {pin_dbm:+g} dBm, sense error {np.round(sweep['errors'] * 1e3, 2)} mV "
               f"at offsets {np.round(sweep['offsets'] * 1e3, 1)} mV")
         try:
@@ -80,7 +80,7 @@ def fit(runner):
     params["sweeps"] = {}
     for pin in DRIVES_DBM:
         key = f"{pin:+g}"
-        null, slope, params["sweeps"][key] = sweep_to_null(runner, pin)
+        null, slope, params["sweeps"][key] = sweep_to_null(runner, pin, op["offset_null"])
         params["null"][key] = null
         params["plant_gain"][key] = -slope
         amp = sims.run_amplifier(runner, op["sense_a"], op["sense_b"], op["vb_ref"] - null, slew=False)
@@ -151,7 +151,7 @@ def main():
 
     # transistors at 0 dBm, offset at the sense null
     null = params["null"][f"{REFERENCE_DBM:+g}"]
-    locked = sims.run_locked(runner, REFERENCE_DBM, null)
+    locked = sims.run_locked(runner, REFERENCE_DBM, null, params["op"]["offset_null"])
     tank = sims.run_tank(runner, null)
     _, h2 = extract.output_harmonics(locked)
     pout_transistor = extract.power_dbm(h2)

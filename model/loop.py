@@ -15,6 +15,11 @@ from scipy import optimize
 from .conversion import ModelError
 
 
+MIRROR_START_HZ = 1e9
+# The loop sees only the output against the input, so that response weighs most in the fit.
+RESPONSE_WEIGHTS = (4.0, 1.0, 1.0, 1.0)
+
+
 @dataclass
 class Amplifier:
     """Two stages with Miller compensation through a nulling resistor."""
@@ -28,6 +33,11 @@ class Amplifier:
     g2: float    # output conductance
     c2: float    # output node capacitance of the amplifier alone
     cf: float    # output device's gate-drain capacitance, stage1 to out
+    mirror_hz: float = 1e12   # the mirror's pole, on the half of the signal that passes it
+
+    def transconductance(self, s):
+        """Input pair into a mirror: half the signal arrives directly, half behind the mirror's pole."""
+        return self.gm1 * (1 + 1 / (1 + s / (2 * np.pi * self.mirror_hz))) / 2
 
     def gain(self, frequency, load=None):
         """v_out / (v_inp - v_inn) with an admittance load on the output node."""
@@ -40,7 +50,7 @@ class Amplifier:
                 [-self.gz, self.gz + sk * self.cc, -sk * self.cc],
                 [self.gm2 - sk * self.cf, -sk * self.cc, self.g2 + sk * (self.c2 + self.cc + self.cf) + yk],
             ])
-            gain[index] = np.linalg.solve(matrix, np.array([-self.gm1, 0, 0]))[2]
+            gain[index] = np.linalg.solve(matrix, np.array([-self.transconductance(sk), 0, 0]))[2]
         return gain
 
     @property
@@ -84,7 +94,7 @@ def fit_amplifier(drive, inject, f_max=1e9):
     terms = np.abs(matrix * params).sum(axis=1) + np.abs(target)
     params = _weighted_solve(matrix, target, 1 / np.maximum(terms, 1e-30))
     params = np.maximum(np.abs(params), 1e-18)
-    return _refine(Amplifier(*params), drive, inject, f_max)
+    return _refine(Amplifier(*params, mirror_hz=MIRROR_START_HZ), drive, inject, f_max)
 
 
 def _refine(start, drive, inject, f_max):
@@ -107,7 +117,7 @@ def _refine(start, drive, inject, f_max):
                     [-amp.gz, amp.gz + sk * amp.cc, -sk * amp.cc],
                     [amp.gm2 - sk * amp.cf, -sk * amp.cc, amp.g2 + sk * (amp.c2 + amp.cc + amp.cf)],
                 ])
-                source = np.array([-amp.gm1, 0, 0]) if excitation == "drive" else np.array([0, 0, 1.0])
+                source = np.array([-amp.transconductance(sk), 0, 0]) if excitation == "drive" else np.array([0, 0, 1.0])
                 solution = np.linalg.solve(matrix, source)
                 values_out.append(solution[2])
                 values_stage1.append(solution[0])
@@ -116,7 +126,7 @@ def _refine(start, drive, inject, f_max):
 
     def residual(logs):
         model = responses(Amplifier(*np.exp(logs)))
-        parts = [np.log(m) - np.log(x) for m, x in zip(model, measured)]
+        parts = [weight * log_difference(m, x) for weight, m, x in zip(RESPONSE_WEIGHTS, model, measured)]
         return np.concatenate([np.concatenate([p.real, p.imag]) for p in parts])
 
     start_logs = np.log([getattr(start, name) for name in Amplifier.__dataclass_fields__])
@@ -124,6 +134,19 @@ def _refine(start, drive, inject, f_max):
     if not np.all(np.isfinite(result.x)):
         raise ModelError("amplifier fit did not converge")
     return Amplifier(*np.exp(result.x))
+
+
+def log_response(values):
+    """Log magnitude and unwrapped phase, so a fit sees no jump where the phase passes 180 degrees."""
+    values = np.asarray(values, dtype=complex)
+    return np.log(np.abs(values)) + 1j * np.unwrap(np.angle(values))
+
+
+def log_difference(model, measured):
+    """log(model / measured) with the phase difference unwrapped and taken near zero at the start."""
+    difference = log_response(model) - log_response(measured)
+    turns = np.round(difference.imag[0] / (2 * np.pi))
+    return difference - 2j * np.pi * turns
 
 
 def _weighted_solve(matrix, target, weight):
@@ -182,12 +205,11 @@ def fit_poles(frequency, response, poles, zeros=0, f_max=3e9):
     dc = h[0].real
     if dc == 0:
         raise ModelError("the response has no DC value")
-    target = np.log(h / dc)
     start = np.log(np.geomspace(f[-1] / 30, f[-1], poles + zeros))
 
     def residual(logs):
         model = Poles(1.0, tuple(np.exp(logs[:poles])), tuple(np.exp(logs[poles:])))
-        difference = np.log(model.response(f)) - target
+        difference = log_difference(model.response(f), h / dc)
         return np.concatenate([difference.real, difference.imag])
 
     result = optimize.least_squares(residual, start, method="lm", max_nfev=4000)
@@ -224,7 +246,7 @@ def fit_load(frequency, impedance, f_max=3e9):
 
     def residual(logs):
         load = Load(*np.exp(logs))
-        difference = np.log(load.admittance(f)) - np.log(y)
+        difference = log_difference(load.admittance(f), y)
         return np.concatenate([difference.real, difference.imag])
 
     result = optimize.least_squares(residual, start, method="lm", max_nfev=4000)

@@ -79,6 +79,8 @@ class Runner:
 
     def simulate(self, name, title, body, control, outputs):
         """Run one deck; every file in outputs must be written, or the run fails."""
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not on the PATH")
         deck = self.deck(name, title, body, control)
         for output in outputs:
             (self.run / output).unlink(missing_ok=True)
@@ -246,10 +248,17 @@ def _level_ends(count):
     return [SWEEP_FIRST_S + SWEEP_LEVEL_S * index for index in range(count)]
 
 
-def run_offset_sweep(runner, pin_dbm, offsets):
-    """Sense error with the offset held at each level in turn, one transient."""
+START_RAMP_S = 0.3e-9
+
+
+def run_offset_sweep(runner, pin_dbm, offsets, start):
+    """Sense error with the offset held at each level in turn, one transient.
+
+    The run starts from the operating point at the no-drive null, which converges at every corner
+    where one at a large offset need not, and ramps to the first level with the drive.
+    """
     ends = _level_ends(len(offsets))
-    points = [f"0 {offsets[0]:.6g}"]
+    points = [f"0 {start:.6g}", f"{START_RAMP_S:.6g} {offsets[0]:.6g}"]
     for index in range(1, len(offsets)):
         points.append(f"{ends[index - 1]:.6g} {offsets[index - 1]:.6g}")
         points.append(f"{ends[index - 1] + 50e-12:.6g} {offsets[index]:.6g}")
@@ -270,9 +279,9 @@ wrdata {name}.txt {CORE_SAVE.replace('+ ', '').replace(chr(10), ' ')}
     return {"offsets": np.array(offsets, dtype=float), "errors": np.array(means), "wave": wave, "ends": ends}
 
 
-def run_locked(runner, pin_dbm, offset, stop_s=6e-9):
+def run_locked(runner, pin_dbm, offset, start, stop_s=6e-9):
     """The path at a held offset for the output and the core's currents and drive."""
-    hold = f"Vhold vb_ref vos_n {offset:.6g}"
+    hold = f"Vhold vb_ref vos_n pwl(0 {start:.6g} {START_RAMP_S:.6g} {offset:.6g})"
     body = fixture(pin_dbm) + path_without_amplifier(hold)
     name = f"locked_{_tag(pin_dbm)}"
     control = f"""

@@ -62,12 +62,14 @@ Both build a Python environment under `build/venv` (numpy, scipy, matplotlib, py
 `make test`. `signoff/doubler.toml` judges the whole circuit with the drawn core extracted, and
 `signoff/core.toml` judges the core alone: DRC, LVS, extraction and its own output row.
 
-Three longer records run outside CI, and their last results are kept in `doc/design_notes.rst`:
+Four longer records run outside CI, and the last results of the first two are kept in
+`doc/design_notes.rst`:
 
 ```
 make crossings   # each block's shortest bench at the crossed corners, about 10 minutes on 8 cores
 make mismatch30  # rejection over 30 mismatch samples of another draw, about 12 minutes on 8 cores
 make layout-png  # the layout picture doc/layout.png
+make model       # the model's records at typical, CSV and PNG in build/model, about 4 CPU minutes
 ```
 
 The rejection rows assume a balanced input: IN_N within 5 degrees of anti-phase with IN_P, at equal
@@ -88,6 +90,7 @@ SIGNOFF OPEN while it holds rows.
 | `rtl/` | the SAR controller in SystemVerilog |
 | `layout/` | the klayout.db script that draws the doubler core, and the script of its picture |
 | `benches/` | plain ngspice benches, their post scripts and the measurement module |
+| `model/` | the Python model of conversion, the duty-cycle loop and leakage, its command bench and its records |
 | `signoff/` | the configurations, the locked limits and the pending list; `signoff/crossings/` holds the crossed corners that `make crossings` runs |
 | `tests/` | pytest tests of the measurement code, and planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and the generator of the results below |
