@@ -1,8 +1,7 @@
-"""Conversion of the Gilbert-cell doubler against duty cycle and drive
+"""Doubler conversion against duty cycle and drive"""
 
-Section and equation numbers are those of L. Piotto, "Frequency Doublers and Phase Shifters for
-D-band Phased Arrays in SiGe BiCMOS Technology", Ph.D. thesis, University of Pavia, 2024.
-"""
+# Sections and equations cited are those of L. Piotto, "Frequency Doublers and Phase Shifters for
+# D-band Phased Arrays in SiGe BiCMOS Technology", Ph.D. thesis, University of Pavia, 2024.
 
 import math
 

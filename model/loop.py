@@ -1,10 +1,4 @@
-"""Duty-cycle loop: error amplifier, vos_n load and replica plant
-
-The loop gain is T(s) = A(s) G(s) as in section 2.2.3 (eq. 2.10), where the amplifier's output
-node carries the vos_n load and G(s) is the plant, d(sense_a - sense_b) / d(vos_n), whose DC
-value is the replica's large-signal gain at the drive (eq. 2.14) and whose shape is the sense
-filter's, taken from the no-drive plant.
-"""
+"""Duty-cycle loop dynamics"""
 
 import math
 from dataclasses import dataclass
@@ -258,10 +252,12 @@ def fit_load(frequency, impedance, f_max=3e9):
 # the loop
 
 def loop_gain(frequency, amplifier, load, plant_gain, plant_shape):
-    """T = A G: the loaded amplifier times the plant, positive at DC for negative feedback.
+    """T = A G (thesis, section 2.2.3, eq. 2.10), positive at DC for negative feedback.
 
-    plant_gain is d(sense error)/d(vos_n) at DC, negative in this loop; plant_shape is the
-    plant's normalised response.
+    A is the amplifier with the vos_n load on its output node. G is the plant,
+    d(sense_a - sense_b) / d(vos_n): its DC value plant_gain is the replica's large-signal gain
+    at the drive (eq. 2.14), negative in this loop, and its shape is the sense filter's from the
+    no-drive plant. The thesis finds the poles unmoved by the drive, so only the gain changes.
     """
     amp = amplifier.gain(frequency, load.admittance(frequency))
     return -plant_gain * amp * plant_shape.response(frequency) / plant_shape.dc

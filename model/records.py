@@ -1,8 +1,4 @@
-"""Model records too long for CI: conversion, band, rejection and lock
-
-Run through `make model`, which first lets signoff write a typical-corner header and netlist, then
-fits the model to its own block simulations from them and sweeps the model alone.
-"""
+"""Model records outside CI"""
 
 import csv
 import math
@@ -24,6 +20,7 @@ INPUT_HZ = np.linspace(10e9, 14e9, 17)
 PAIR_OFFSETS_MV = np.linspace(0, 10, 11)
 SKEWS_DEG = np.linspace(0, 10, 11)
 LOCK_DRIVES_DBM = np.arange(-10.0, 6.5, 2.0)
+GM_INSTANCES = 4
 
 
 def write_csv(path, header, rows):
@@ -85,7 +82,9 @@ class Doubler:
     def core(self, pin_dbm):
         amplitude = sims.source_amplitude(pin_dbm)
         theta = conversion.phase_grid()
-        tail = conversion.gm_current(theta, self.gm_ratio * amplitude, self.dc, self.degeneration, self.vt)
+        # four degenerated instances a side share the tail current
+        tail = GM_INSTANCES * conversion.gm_current(theta, self.gm_ratio * amplitude, self.dc / GM_INSTANCES,
+                                                    self.degeneration, self.vt)
         null = transient.replica_null(self.replica_ratio * amplitude, self.replica_switching)
         return {
             "dc": conversion.fourier(tail, 0).real,
