@@ -33,19 +33,37 @@ class Amplifier:
         """Input pair into a mirror: half the signal arrives directly, half behind the mirror's pole."""
         return self.gm1 * (1 + 1 / (1 + s / (2 * np.pi * self.mirror_hz))) / 2
 
+    def matrices(self, s, load=0.0):
+        """Node matrices of stage1, zero and out at each complex frequency, stacked."""
+        s = np.asarray(s, dtype=complex)
+        load = np.broadcast_to(np.asarray(load, dtype=complex), s.shape)
+        matrix = np.zeros(s.shape + (3, 3), dtype=complex)
+        matrix[..., 0, 0] = self.g1 + s * (self.c1 + self.cf) + self.gz
+        matrix[..., 0, 1] = -self.gz
+        matrix[..., 0, 2] = -s * self.cf
+        matrix[..., 1, 0] = -self.gz
+        matrix[..., 1, 1] = self.gz + s * self.cc
+        matrix[..., 1, 2] = -s * self.cc
+        matrix[..., 2, 0] = self.gm2 - s * self.cf
+        matrix[..., 2, 1] = -s * self.cc
+        matrix[..., 2, 2] = self.g2 + s * (self.c2 + self.cc + self.cf) + load
+        return matrix
+
+    def nodes(self, frequency, excitation, load=0.0):
+        """Node voltages for a unit input ("drive") or a unit current into the output ("inject")."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        source = np.zeros(s.shape + (3,), dtype=complex)
+        if excitation == "drive":
+            source[..., 0] = -self.transconductance(s)
+        elif excitation == "inject":
+            source[..., 2] = 1.0
+        else:
+            raise ModelError(f"excitation must be drive or inject, got {excitation!r}")
+        return np.linalg.solve(self.matrices(s, load), source[..., None])[..., 0]
+
     def gain(self, frequency, load=None):
         """v_out / (v_inp - v_inn) with an admittance load on the output node."""
-        s = 2j * np.pi * np.asarray(frequency, dtype=float)
-        y_load = np.zeros_like(s) if load is None else np.broadcast_to(load, s.shape)
-        gain = np.empty(s.shape, dtype=complex)
-        for index, (sk, yk) in enumerate(zip(s, y_load)):
-            matrix = np.array([
-                [self.g1 + sk * (self.c1 + self.cf) + self.gz, -self.gz, -sk * self.cf],
-                [-self.gz, self.gz + sk * self.cc, -sk * self.cc],
-                [self.gm2 - sk * self.cf, -sk * self.cc, self.g2 + sk * (self.c2 + self.cc + self.cf) + yk],
-            ])
-            gain[index] = np.linalg.solve(matrix, np.array([-self.transconductance(sk), 0, 0]))[2]
-        return gain
+        return self.nodes(frequency, "drive", 0.0 if load is None else load)[..., 2]
 
     @property
     def dc_gain(self):
@@ -53,7 +71,7 @@ class Amplifier:
 
     @property
     def unity_gain_hz(self):
-        return self.gm1 / (2 * math.pi * self.cc)
+        return self.gm1 / (2 * math.pi * (self.cc + self.cf))
 
 
 def fit_amplifier(drive, inject, f_max=1e9):
@@ -101,22 +119,9 @@ def _refine(start, drive, inject, f_max):
         raise ModelError("the two amplifier runs have different frequency axes")
 
     def responses(amp):
-        s = 2j * np.pi * f
-        out = []
-        for excitation in ("drive", "inject"):
-            values_out, values_stage1 = [], []
-            for sk in s:
-                matrix = np.array([
-                    [amp.g1 + sk * (amp.c1 + amp.cf) + amp.gz, -amp.gz, -sk * amp.cf],
-                    [-amp.gz, amp.gz + sk * amp.cc, -sk * amp.cc],
-                    [amp.gm2 - sk * amp.cf, -sk * amp.cc, amp.g2 + sk * (amp.c2 + amp.cc + amp.cf)],
-                ])
-                source = np.array([-amp.transconductance(sk), 0, 0]) if excitation == "drive" else np.array([0, 0, 1.0])
-                solution = np.linalg.solve(matrix, source)
-                values_out.append(solution[2])
-                values_stage1.append(solution[0])
-            out += [np.array(values_out), np.array(values_stage1)]
-        return out
+        drive_nodes = amp.nodes(f, "drive")
+        inject_nodes = amp.nodes(f, "inject")
+        return [drive_nodes[:, 2], drive_nodes[:, 0], inject_nodes[:, 2], inject_nodes[:, 0]]
 
     def residual(logs):
         model = responses(Amplifier(*np.exp(logs)))
@@ -124,7 +129,7 @@ def _refine(start, drive, inject, f_max):
         return np.concatenate([np.concatenate([p.real, p.imag]) for p in parts])
 
     start_logs = np.log([getattr(start, name) for name in Amplifier.__dataclass_fields__])
-    result = optimize.least_squares(residual, start_logs, method="trf", max_nfev=400, x_scale=1.0)
+    result = optimize.least_squares(residual, start_logs, method="trf", max_nfev=400, x_scale="jac")
     if not np.all(np.isfinite(result.x)):
         raise ModelError("amplifier fit did not converge")
     return Amplifier(*np.exp(result.x))

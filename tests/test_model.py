@@ -119,21 +119,19 @@ def test_worst_in_both_orders():
 def amplifier_runs(amp, frequency):
     """AC runs of the node model itself, as the amplifier deck records them."""
     runs = {}
-    s_all = 2j * np.pi * frequency
-    for key, source in (("drive", np.array([-amp.gm1, 0, 0])), ("inject", np.array([0, 0, 1.0]))):
-        values = []
-        for sk in s_all:
-            matrix = np.array([
-                [amp.g1 + sk * (amp.c1 + amp.cf) + amp.gz, -amp.gz, -sk * amp.cf],
-                [-amp.gz, amp.gz + sk * amp.cc, -sk * amp.cc],
-                [amp.gm2 - sk * amp.cf, -sk * amp.cc, amp.g2 + sk * (amp.c2 + amp.cc + amp.cf)],
-            ])
-            values.append(np.linalg.solve(matrix, source))
-        values = np.array(values)
+    for key in ("drive", "inject"):
+        values = amp.nodes(frequency, key)
         e = np.ones(frequency.size, dtype=complex) if key == "drive" else np.zeros(frequency.size, dtype=complex)
         runs[key] = {"frequency": frequency, "e": e, "stage1": values[:, 0], "zero": values[:, 1],
                      "out": values[:, 2]}
     return runs
+
+
+def test_amplifier_gain_at_dc_and_unity():
+    amp = loop.Amplifier(9e-5, 2.5e-6, 0.5e-12, 1 / 1.1e3, 2e-12, 3e-3, 9e-5, 0.2e-12, 0.2e-12)
+    assert abs(amp.gain([1.0])[0]) == pytest.approx(amp.dc_gain, rel=1e-3)
+    assert amp.gain([1.0])[0].real > 0
+    assert abs(amp.gain([1e6])[0]) == pytest.approx(amp.unity_gain_hz / 1e6, rel=0.05)
 
 
 def test_amplifier_fit_recovers_miller_cap():
