@@ -53,9 +53,13 @@ def lock_time(amplifier, slew, load, shape, drive, switching, sense_scale, band_
     ])
     inverse = np.linalg.inv(capacitance)
 
+    # tabulate the replica's static curve once; the run stays well inside this span
+    offsets = np.linspace(-0.2, null + 0.3, 1501)
+    errors = np.array([sense_error(drive, offset, switching, sense_scale) for offset in offsets])
+
     def derivative(_, state):
         nodes, filtered = state[:4], state[4:]
-        error = sense_error(drive, null - nodes[2], switching, sense_scale)
+        error = np.interp(null - nodes[2], offsets, errors)
         rates = np.empty_like(filtered)
         previous = error
         for index, pole in enumerate(poles):

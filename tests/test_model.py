@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.measure import MeasureError  # noqa: E402
-from model import conversion, extract, loop, sims  # noqa: E402
+from model import conversion, extract, loop, sims, transient  # noqa: E402
 from model.conversion import ModelError  # noqa: E402
 
 F0 = 12e9
@@ -299,3 +299,31 @@ def test_bench_without_signoff_environment_exits_non_zero(tmp_path):
     assert result.returncode != 0
     assert "FAILED" in result.stderr
     assert " = " not in result.stdout
+
+
+# large-signal lock
+
+def test_replica_null_of_a_hard_switch_is_eq_2_7():
+    assert transient.replica_null(0.3, 1e-4) == pytest.approx(0.3 / math.sqrt(2), abs=1e-3)
+
+
+def test_replica_null_with_no_drive_is_vt_ln3():
+    assert transient.replica_null(0.0, 0.026) == pytest.approx(0.026 * math.log(3), rel=1e-4)
+
+
+def test_sense_error_rises_through_the_null():
+    null = transient.replica_null(0.25, 0.04)
+    assert transient.sense_error(0.25, null, 0.04, 0.46) == pytest.approx(0.0, abs=1e-6)
+    assert transient.sense_error(0.25, null + 0.02, 0.04, 0.46) > 0 > transient.sense_error(0.25, null - 0.02, 0.04, 0.46)
+
+
+def test_lock_is_slower_for_a_slower_amplifier():
+    print("lock time of the loop model with the Miller cap at 2 pF and at 4 pF")
+    frequency_load = loop.Load(7.7e-5, 0.1e-12, 250.0, 0.9e-12)
+    shape = loop.Poles(-8.0, (2.7e8, 7.3e8, 3.3e9))
+    times = []
+    for cc in (2e-12, 4e-12):
+        amp = loop.Amplifier(9.3e-5, 2.5e-6, 0.5e-12, 1 / 1.1e3, cc, 2.9e-3, 9.2e-5, 0.1e-12, 0.2e-12)
+        times.append(transient.lock_time(amp, (47e-6, 47e-6), frequency_load, shape, 0.24, 0.039, 0.46))
+    assert 5e-9 < times[0] < 60e-9
+    assert times[1] > 1.5 * times[0]
