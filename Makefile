@@ -64,7 +64,7 @@ crossings: all
 
 # model records at typical, outside CI: conversion, band, rejection and lock time
 # Runs the model bench once for its header and netlist, then the model's own block simulations
-# again and the model sweeps, about 4 CPU minutes on one thread.
+# again and the model sweeps, about 3.5 CPU minutes on one thread.
 model: all
 	signoff sim signoff/doubler.toml model --corner tt -j 1 --out build/model/signoff
 	$(PYTHON) -m model.records build/model/signoff/spec/model/tt build/model

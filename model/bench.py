@@ -22,6 +22,12 @@ OUTPUT_HZ = 2 * sims.FIN_HZ
 QUAD_RATIO = 0.54
 FIT_PERIODS = 12
 
+# Start the plant fit with the chokes' and sense filter's poles, and a pole-zero doublet for the
+# weak positive path through the quad's base current and vb_ref, which lifts the plant by about
+# 3% near 30 MHz and so the crossover.
+PLANT_POLES_START_HZ = (1.05e7, 3e8, 8e8, 3e9)
+PLANT_ZEROS_START_HZ = (1e7,)
+
 
 def emit(name, value, digits=4):
     if not math.isfinite(value):
@@ -62,7 +68,8 @@ def fit(runner):
     nodrive = sims.run_no_drive(runner)
     op = nodrive["op"]
     params["op"] = op
-    params["shape"] = loop.fit_poles(nodrive["frequency"], nodrive["plant"], 3)
+    params["shape"] = loop.fit_poles(nodrive["frequency"], nodrive["plant"], PLANT_POLES_START_HZ,
+                                     PLANT_ZEROS_START_HZ)
     params["load"] = loop.fit_load(nodrive["frequency"], nodrive["load_impedance"])
     params["plant_gain"] = {"none": float(params["shape"].dc)}
     params["null"] = {"none": op["offset_null"]}

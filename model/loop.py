@@ -192,27 +192,31 @@ class Poles:
         return value
 
 
-def fit_poles(frequency, response, poles, zeros=0, f_max=3e9):
-    """Fit real poles (and zeros) to a measured response, in log magnitude and phase."""
+def fit_poles(frequency, response, poles_start_hz, zeros_start_hz=(), f_max=3e9):
+    """Fit real poles and zeros, from their starting values, to a measured response.
+
+    The fit compares log magnitude and unwrapped phase, normalised to the lowest frequency.
+    """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
+    poles = len(poles_start_hz)
     keep = (frequency <= f_max) & (np.abs(response) > 0)
-    if np.count_nonzero(keep) < 2 * (poles + zeros) + 2:
+    if np.count_nonzero(keep) < 2 * (poles + len(zeros_start_hz)) + 2:
         raise ModelError("too few points to fit the response")
     f = frequency[keep]
     h = response[keep]
     dc = h[0].real
     if dc == 0:
         raise ModelError("the response has no DC value")
-    start = np.log(np.geomspace(f[-1] / 30, f[-1], poles + zeros))
+    start = np.log(np.concatenate([poles_start_hz, zeros_start_hz]))
 
     def residual(logs):
         model = Poles(1.0, tuple(np.exp(logs[:poles])), tuple(np.exp(logs[poles:])))
         difference = log_difference(model.response(f), h / dc)
         return np.concatenate([difference.real, difference.imag])
 
-    result = optimize.least_squares(residual, start, method="lm", max_nfev=4000)
-    if not result.success:
+    result = optimize.least_squares(residual, start, method="trf", x_scale="jac", max_nfev=2000)
+    if not np.all(np.isfinite(result.x)):
         raise ModelError(f"pole fit failed: {result.message}")
     fitted = np.exp(result.x)
     return Poles(dc, tuple(sorted(fitted[:poles])), tuple(sorted(fitted[poles:])))

@@ -150,9 +150,17 @@ def test_amplifier_fit_recovers_miller_cap():
 def test_pole_fit_recovers_poles():
     frequency = np.geomspace(1e4, 5e9, 121)
     known = loop.Poles(-8.0, (2e8, 8e8, 1.4e9))
-    fitted = loop.fit_poles(frequency, known.response(frequency), 3)
+    fitted = loop.fit_poles(frequency, known.response(frequency), (1e8, 5e8, 3e9))
     assert fitted.dc == pytest.approx(-8.0)
     assert np.allclose(fitted.poles_hz, known.poles_hz, rtol=0.02)
+
+
+def test_pole_fit_finds_a_doublet():
+    frequency = np.geomspace(1e4, 5e9, 121)
+    known = loop.Poles(-11.0, (33e6, 280e6, 1e9, 4e9), (31e6,))
+    fitted = loop.fit_poles(frequency, known.response(frequency), (1.05e7, 3e8, 8e8, 3e9), (1e7,))
+    assert fitted.zeros_hz[0] == pytest.approx(31e6, rel=0.02)
+    assert fitted.poles_hz[0] == pytest.approx(33e6, rel=0.02)
 
 
 def test_load_fit_recovers_load():

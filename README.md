@@ -69,7 +69,7 @@ Four longer records run outside CI, and the last results of the first two are ke
 make crossings   # each block's shortest bench at the crossed corners, about 10 minutes on 8 cores
 make mismatch30  # rejection over 30 mismatch samples of another draw, about 12 minutes on 8 cores
 make layout-png  # the layout picture doc/layout.png
-make model       # the model's records at typical, CSV and PNG in build/model, about 4 CPU minutes
+make model       # the model's records at typical, CSV and PNG in build/model, about 3.5 CPU minutes
 ```
 
 The rejection rows assume a balanced input: IN_N within 5 degrees of anti-phase with IN_P, at equal
