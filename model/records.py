@@ -134,8 +134,21 @@ def main(signoff_folder, out_folder):
     _, h2 = extract.output_harmonics(locked)
     transistor_dbm = extract.power_dbm(h2)
     model = Doubler(params, core, tank, null, temp_c)
+    print(f"records: 0 dBm, transistors {transistor_dbm:.2f} dBm, model {extract.power_dbm(model.output(0.0)[1]):.2f} dBm")
     print(f"records: replica drive ratio {model.replica_ratio:.3f}, quad ratio {model.quad_ratio:.3f}, "
           f"gm ratio {model.gm_ratio:.3f}")
+
+    # transistor points at the other drives, from the held-offset sweeps at the null
+    marker_x, marker_y = [bench.REFERENCE_DBM], [transistor_dbm]
+    for key, sweep in params["sweeps"].items():
+        if float(key) == bench.REFERENCE_DBM:
+            continue
+        levels = [extract.power_dbm(extract.output_harmonics(sweep["wave"], periods=bench.FIT_PERIODS, t_end=end)[1])
+                  for end in sweep["ends"]]
+        marker_x.append(float(key))
+        marker_y.append(float(np.interp(params["null"][key], sweep["offsets"], levels)))
+        print(f"records: {float(key):+g} dBm, transistors {marker_y[-1]:.2f} dBm, "
+              f"model {extract.power_dbm(model.output(float(key))[1]):.2f} dBm")
 
     # conversion against drive
     rows = []
@@ -147,7 +160,7 @@ def main(signoff_folder, out_folder):
     write_csv(out / "conversion.csv", ["pin_dbm", "pout_dbm", "gain_db", "quad_offset_mv", "tail_peak_ma"], rows)
     plot(out / "conversion.png", DRIVES_DBM, {"model": [row[1] for row in rows]}, "input power (dBm)",
          "24 GHz output (dBm)", "Output against drive, 12 GHz input",
-         {"transistors, 0 dBm": ([bench.REFERENCE_DBM], [transistor_dbm])})
+         {"transistors, offset held at the sense null": (marker_x, marker_y)})
 
     # output across the band
     rows = []
