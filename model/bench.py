@@ -1,7 +1,6 @@
-"""Model bench: fit the model to block simulations and check it against the transistors"""
+"""Model command bench"""
 
 import math
-import os
 import sys
 import time
 
