@@ -10,7 +10,7 @@ module sar_bench;
     // after STROBE at its slow corner; the model uses those values.
     localparam real DAC_SETTLE = 3.1;
     localparam real DECISION = 1.2;
-    localparam real SETTLED_BEFORE_STROBE = 4.5;
+    localparam real SETTLED_BEFORE_STROBE = 7.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -128,7 +128,7 @@ module sar_bench;
         repeat (3) @(posedge clk);
         strobes_at_drop = strobes;
 
-        // a strobe already launched ends by the edge after the clear
+        // a strobe already launched ends on the falling edge after the clear
         #(3 * PERIOD / 4);
         if (code !== 6'd0 || done !== 1'b0 || strobe !== 1'b0)
             fail($sformatf("%s: outputs not cleared after TEST fell", label));

@@ -12,15 +12,26 @@ Bcmp cmp 0 v = (v(c5)*32+v(c4)*16+v(c3)*8+v(c2)*4+v(c1)*2+v(c0))/{vdd_dig} > 22.
 
 * SAR logic and its bridges
 Ain [clk rst_n test cmp] [clk_d rst_n_d test_d cmp_d] logic_in
-Asar [clk_d rst_n_d test_d cmp_d] [c5_d c4_d c3_d c2_d c1_d c0_d strobe_d done_d] sar_logic
+Asar [clk_d rst_n_d test_d cmp_d] [c5_s c4_s c3_s c2_s c1_s c0_s strobe_s done_s] sar_logic
+Ad5 c5_s c5_d code_delay
+Ad4 c4_s c4_d code_delay
+Ad3 c3_s c3_d code_delay
+Ad2 c2_s c2_d code_delay
+Ad1 c1_s c1_d code_delay
+Ad0 c0_s c0_d code_delay
+Ads strobe_s strobe_d strobe_delay
+Add done_s done_d code_delay
 Aout [c5_d c4_d c3_d c2_d c1_d c0_d strobe_d done_d] [c5 c4 c3 c2 c1 c0 strobe done] logic_out
 .model logic_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2}
 .model logic_out dac_bridge out_low=0 out_high={vdd_dig} t_rise=50p t_fall=50p
-.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_controller.vvp"] delay={sar_logic_delay}
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_controller.vvp"] delay=1p
+.model code_delay d_buffer rise_delay={sar_code_delay} fall_delay={sar_code_delay}
+.model strobe_delay d_buffer rise_delay={sar_strobe_delay} fall_delay={sar_strobe_delay}
 
-* clock-to-output delays of the routed logic, slow Liberty at both slow corners
+* delays of the routed logic, slow Liberty at both slow corners
 .include $ROOT/spice/sar_logic_delays.inc
-.param sar_logic_delay={vdd_dig < 1.14 ? sar_logic_delay_slow : vdd_dig > 1.26 ? sar_logic_delay_fast : sar_logic_delay_typ}
+.param sar_code_delay={vdd_dig < 1.14 ? sar_code_delay_slow : vdd_dig > 1.26 ? sar_code_delay_fast : sar_code_delay_typ}
+.param sar_strobe_delay={vdd_dig < 1.14 ? sar_strobe_delay_slow : vdd_dig > 1.26 ? sar_strobe_delay_fast : sar_strobe_delay_typ}
 
 .control
 set num_threads=1

@@ -209,6 +209,32 @@ Unknown logic levels at the operating point
    into half of VDD_DIG at the DAC's level shifters. The bridges now read an unknown level as 0 V,
    which is CODE 0, the state that reset gives at the first edge.
 
+Unknown outputs missed by $isunknown
+   Icarus returned 1 from $isunknown on a concatenation of known bits, so the logic bench flagged
+   every output. The benches now test the reduction XOR of code, strobe and done against x.
+
+Flow stopped by the power grid
+   On a 45 um core the platform's power grid failed (PDN-0185): the core was too narrow for its
+   TopMetal1 strap. The core is now fixed at 75 um, about a quarter full.
+
+Input buffer on CMP
+   The flow's port buffers put one more gate on CMP's late path. Only the outputs are buffered
+   now (BUFFER_PORTS_ARGS = -outputs).
+
+Setup miss between STROBE and CMP
+   STROBE was registered on the falling edge and CMP on the next rising edge, so STROBE's path
+   (0.82 ns through the clock tree, its register and the output buffer), CMP's gates and setup
+   (0.49 ns) and the comparator (1.16 ns at slow_hot) had to fit in 2.5 ns. The routed controller
+   had -0.22 ns of setup slack at the slow corner with the 5% derate. Raising STROBE on the
+   rising edge one cycle after the code moved gave +0.55 ns of slack, but the DAC and the
+   replica's sense nodes then had 4.3 ns instead of 6.8 to settle after a code step, and the
+   testmode bench found a code one LSB low (2.16 LSB of error at slow_cold, 0.99 at tt). STROBE
+   is now gated from CLK for the second half of the decide cycle instead of registered (0.40 ns
+   from the falling edge to its buffer), and CMP enters one AND-OR gate ahead of each decision
+   register, with the code formed from a register of set bits and one of cleared bits. Setup
+   slack is +0.13 ns (sar_flow, slow Liberty). The comparator's hold latch keeps CMP through the
+   shorter strobe.
+
 Layout
 ------
 
@@ -267,6 +293,42 @@ gm trunks over the Metal2 current limit
    trunks are now 2.3 um of Metal2 and Metal3 together (9.2 mA). The other lines carry at most 1.25 mA on 1.2 um of
    Metal2 or Metal4, 0.6 mA on 0.8 um of Metal1, and 5 mA on 3.7 um of Metal3 and 1.64 um of
    TopMetal1 (15 mA/um).
+
+Model
+-----
+
+Plant read from levels too short
+   The replica's sense nodes settle with time constants near 0.7 ns (poles at 270 and 730 MHz),
+   so 2 ns offset levels read the nulls low. The model's sweeps hold each level 3.5 to 4 ns and
+   average the last six periods.
+
+Window phase of one pair inverted
+   The model first read pair b's window phase against the inverted tail current, at -86 degrees
+   instead of +4. That error happened to put the model within 0.26 dB of the transistors; with the
+   sign right it read 1.6 dB high, which the next entry explains.
+
+Replica switching voltage used for the quad
+   The replica's switching voltage (39 mV at tt) made the model's quad switch too sharply: 3.55 dBm
+   against 1.94 dBm from the transistors. The quad's own switching voltage is now fitted from the
+   -6 and +3 dBm sweeps (51.6 mV at tt), so the 0 dBm figure that model_agreement judges is a
+   prediction, not a fit.
+
+Collector current probed between core and tank
+   A probe between the core and the tank reads the tank's circulating current (5.8 mA against the
+   quad's 3.1 mA at a loaded Q near 2), so conversion is taken from the output instead.
+
+Operating point lost at a large held offset
+   At slow_hot the +3 dBm sweep failed at its operating point: started at a 216 mV offset, the
+   vb_ref diode went to NaN. Every sweep now starts at the no-drive null and ramps in 0.3 ns.
+
+Loop-gain fits
+   A pole fit on the wrapped complex logarithm stuck in a local minimum; it now fits the log
+   magnitude and the unwrapped phase. A linear node fit of the amplifier gave 1.34 pF and
+   1.68 kOhm, 20 degrees off at 100 MHz. The gate-drain capacitance of the output device, the
+   mirror pole and a refinement against the four measured transfer functions fixed it (2.08 pF
+   and 1.07 kOhm at tt, against 2 pF and 1.1 kOhm drawn). Three real poles in the plant missed a
+   3% lift near 30 MHz from the positive path through vb_ref, and the model's margin at fast_cold
+   read 70.2 degrees against the Tian bench's 65.2. A pole-zero doublet brought it to 67.1.
 
 Benches
 -------

@@ -23,17 +23,18 @@ set_false_path -from [get_ports test]
 # recovery and removal checks of the reset flops are timed from there.
 set_input_delay 1.0 -clock clk [get_ports rst_n]
 
-# STROBE rises one cycle after the code moves and CMP is registered on the next
-# rising edge. Of that cycle, 1.1 ns is for STROBE to reach its pin and 1.3 ns
-# for the comparator (1.16 ns at its slow_hot corner). CMP moves no earlier than
-# 0.3 ns after the edge on which STROBE falls.
-set_output_delay -max 3.9 -clock clk [get_ports strobe]
+# STROBE rises with the falling edge, gated from CLK, and CMP is registered on
+# the next rising edge. The half period is split as 0.8 ns for STROBE to reach
+# its pin, 1.3 ns for the comparator (1.16 ns at its slow_hot corner) and 0.4 ns
+# for CMP to reach its flop. CMP moves no earlier than 0.3 ns after the falling
+# edge.
+set_output_delay -max 1.7 -clock clk [get_ports strobe]
 set_output_delay -min 0.0 -clock clk [get_ports strobe]
-set_input_delay -max 2.4 -clock clk [get_ports cmp]
-set_input_delay -min 0.3 -clock clk [get_ports cmp]
+set_input_delay -max 2.1 -clock clk -clock_fall [get_ports cmp]
+set_input_delay -min 0.3 -clock clk -clock_fall [get_ports cmp]
 
 # CODE drives the test DAC, which settles in about 3 ns before the strobe
-# one cycle after the edge; DONE goes to the tester. Both are held to 2.5 ns
+# 7.5 ns after the edge; DONE goes to the tester. Both are held to 2.5 ns
 # from the rising edge.
 set_output_delay -max 2.5 -clock clk [get_ports {code[*] done}]
 set_output_delay -min 0.0 -clock clk [get_ports {code[*] done}]

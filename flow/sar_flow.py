@@ -61,20 +61,24 @@ def parse_cell_count(text):
 
 
 def parse_delays(text):
-    """Latest clock-to-pin delay ahead of each output port's driving cell.
+    """Clock-to-pin delay ahead of each output port's driving cell.
 
     Reads OpenSTA's report_checks -format json and returns
     {port: (instance, cell, pin, ns)}. The delay runs from the launching edge at
-    the clock port to the input pin of the cell that drives the port.
+    the clock port to the input pin of the cell that drives the port. A port
+    gated from the clock (STROBE) moves only with the clock, because its enables
+    settle while the gate is closed, so its paths from the clock source are
+    kept and the enables' paths dropped. Otherwise the latest path is kept.
     """
     try:
         checks = json.loads(text)["checks"]
     except (ValueError, KeyError, TypeError):
         raise FlowError("unreadable path report") from None
-    delays = {}
+    delays, gated = {}, set()
     for check in checks:
         try:
             port = check["endpoint"]
+            from_clock = check["startpoint"] == check["source_clock_path"][0]["pin"]
             edge = check["source_clock_path"][0]["arrival"]
             *_, driver_in, driver_out, end = check["source_path"]
             if end["pin"] != port or driver_in["instance"] != driver_out["instance"]:
@@ -83,6 +87,11 @@ def parse_delays(text):
             entry = (driver_in["instance"], driver_in["cell"], driver_in["pin"], delay)
         except (KeyError, TypeError, ValueError, IndexError):
             raise FlowError("garbled path in the report") from None
+        if from_clock and port not in gated:
+            gated.add(port)
+            delays.pop(port, None)
+        if from_clock != (port in gated):
+            continue
         if port not in delays or delay > delays[port][3]:
             delays[port] = entry
     if not delays:

@@ -15,6 +15,10 @@ module sar_controller (
     logic       busy;
     logic       decide;
     logic [5:0] trial;
+    logic [5:0] tried;
+    logic [5:0] cleared;
+    (* keep *) logic [5:0] kept;
+    (* keep *) logic [5:0] deciding;
 
     // synchronise TEST
     always_ff @(posedge clk or negedge rst_n) begin
@@ -30,19 +34,19 @@ module sar_controller (
     // search: a trial bit is set on one edge and decided two edges later
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            code   <= 6'd0;
+            tried  <= 6'd0;
             trial  <= 6'd0;
             busy   <= 1'b0;
             decide <= 1'b0;
             done   <= 1'b0;
         end else if (!test_sync) begin
-            code   <= 6'd0;
+            tried  <= 6'd0;
             trial  <= 6'd0;
             busy   <= 1'b0;
             decide <= 1'b0;
             done   <= 1'b0;
         end else if (!busy && !done) begin
-            code   <= 6'b100000;
+            tried  <= 6'b100000;
             trial  <= 6'b100000;
             busy   <= 1'b1;
             decide <= 1'b0;
@@ -50,26 +54,35 @@ module sar_controller (
             decide <= 1'b1;
         end else if (busy) begin
             decide <= 1'b0;
-            // CMP high: the offset is too large, so the trial bit is cleared
             if (trial == 6'b000001) begin
-                code <= cmp ? (code & ~trial) : code;
                 busy <= 1'b0;
                 done <= 1'b1;
             end else begin
-                code  <= (cmp ? (code & ~trial) : code) | (trial >> 1);
+                tried <= tried | (trial >> 1);
                 trial <= trial >> 1;
             end
         end
     end
 
-    // strobe one cycle after the code moved, so the DAC and the replica have settled
-    // The comparator then has the whole next cycle to decide before CMP is registered. A strobe
-    // on the falling edge left it 2.5 ns less its own path, which failed setup at the slow corner.
+    // decisions: CMP high means the offset is too large, so the trial bit is cleared
+    // CMP arrives late in the half cycle after STROBE, so it enters one AND-OR gate ahead of
+    // each register. The kept wires stop synthesis from merging CMP into the early terms.
+    assign kept     = test_sync ? cleared : 6'd0;
+    assign deciding = (test_sync && busy && decide) ? trial : 6'd0;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            strobe <= 1'b0;
+            cleared <= 6'd0;
         else
-            strobe <= test_sync && busy && !decide;
+            cleared <= kept | ({6{cmp}} & deciding);
     end
+
+    assign code = tried & ~cleared;
+
+    // strobe for the second half of the decide cycle, 7.5 ns after the code moved
+    // STROBE is gated from CLK rather than registered on its falling edge: the comparator and
+    // CMP's gate must fit in that half cycle, and a register behind the clock tree took a third
+    // of it at the slow corner. busy and decide move only while CLK is high.
+    assign strobe = busy && decide && !clk;
 
 endmodule

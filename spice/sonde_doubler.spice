@@ -9,9 +9,20 @@ Xpath in_p in_n out_p out_n iref test vdac sense_a sense_b vb_ref vos_n atest vc
 Xdac vb_ref code0 code1 code2 code3 code4 code5 vdac iref vcc vdd_dig gnd test_dac
 Xcmp sense_a sense_b strobe cmp iref vcc vdd_dig gnd test_comparator
 
-* SAR controller, co-simulated; the bench defines the models sar_logic, logic_in and logic_out
+* SAR controller, co-simulated; the bench defines the models sar_logic, logic_in, logic_out,
+* code_delay and strobe_delay
 Ain [clk rst_n test cmp] [clk_d rst_n_d test_d cmp_d] logic_in
-Asar [clk_d rst_n_d test_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d] sar_logic
+Asar [clk_d rst_n_d test_d cmp_d] [code5_s code4_s code3_s code2_s code1_s code0_s strobe_s done_s] sar_logic
+
+* delays of the routed logic up to its output buffers
+Ad5 code5_s code5_d code_delay
+Ad4 code4_s code4_d code_delay
+Ad3 code3_s code3_d code_delay
+Ad2 code2_s code2_d code_delay
+Ad1 code1_s code1_d code_delay
+Ad0 code0_s code0_d code_delay
+Ads strobe_s strobe_d strobe_delay
+Add done_s done_d code_delay
 Aout [code5_d code4_d code3_d code2_d code1_d code0_d strobe_d done_d]
 + [code5_q code4_q code3_q code2_q code1_q code0_q strobe_q done_q] logic_out
 

@@ -43,10 +43,12 @@ def test_clean_controller_passes(tmp_path):
 @pytest.mark.parametrize("old, new", [
     # next trial bit one place too far
     ("| (trial >> 1);", "| (trial >> 2);"),
-    # last decision with the comparator's sign swapped
-    ("code <= cmp ? (code & ~trial) : code;", "code <= cmp ? code : (code & ~trial);"),
-    # strobe on the edge that moves the code, with the DAC still settling
-    ("strobe <= test_sync && busy && !decide;", "strobe <= test_sync && busy && decide;"),
+    # the LSB's decision dropped
+    ("(test_sync && busy && decide) ? trial : 6'd0;", "(test_sync && busy && decide) ? (trial & 6'b111110) : 6'd0;"),
+    # every decision with the comparator's sign swapped
+    ("({6{cmp}} & deciding)", "({6{~cmp}} & deciding)"),
+    # strobe in the first half of the decide cycle, with the code still settling
+    ("assign strobe = busy && decide && !clk;", "assign strobe = busy && decide && clk;"),
 ])
 def test_broken_search_fails(tmp_path, old, new):
     bench = simulate("sar_bench", mutate(old, new), tmp_path)
@@ -60,7 +62,9 @@ def test_search_that_ignores_test_falling_fails(tmp_path):
 
 
 def test_unknown_output_stops_the_bench(tmp_path):
-    rtl = mutate("            strobe <= 1'b0;\n", "            strobe <= 1'bx;\n")
+    # the first of the two clears of tried is the reset's
+    rtl = RTL.replace("            tried  <= 6'd0;\n", "            tried  <= 6'bx;\n", 1)
+    assert rtl != RTL
     bench = simulate("sar_bench", rtl, tmp_path)
     assert bench.returncode != 0
     assert "failures =" not in bench.stdout
