@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 VVP    := build/rtl/sar_controller.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout layout-png sim test pytest signoff readme mismatch30 crossings clean
+.PHONY: all venv rtl layout layout-png sim test pytest signoff readme mismatch30 crossings startup clean
 
 all: venv rtl layout
 
@@ -44,10 +44,14 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# The commit stamp in each run folder names the runs in the datasheet's plot captions.
+STAMP = git describe --always --dirty >
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
+		$(STAMP) build/signoff/$$(basename $$config .toml)/commit; \
 	done; exit $$status
 
 # rejection over 30 mismatch samples of another draw at typical, outside CI
@@ -61,6 +65,15 @@ CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives
 crossings: all
 	signoff sim signoff/crossings/crossings.toml tank rf bias_op loopgain lock_hi amp cmp dac \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# start-up from vos_n held at either rail, drive on and off, at the locked corners, outside CI
+# Runs 8 simulations of 2 to 12 CPU minutes, about 55 CPU minutes (about 12 minutes on 8 cores);
+# SIM_JOBS=1 keeps it on one core.
+SIM_JOBS ?= 8
+STARTUP_CORNERS := tt,slow_cold,slow_hot,fast_cold
+startup: all
+	signoff sim signoff/startup/startup.toml startup --corner $(STARTUP_CORNERS) --at drive=1,0 \
+		-j $(SIM_JOBS) --out build/startup; status=$$?; $(STAMP) build/startup/commit; exit $$status
 
 # README results table from the last full run
 readme: venv
