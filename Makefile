@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 VVP    := build/rtl/sar_controller.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout layout-png sim test pytest signoff readme mismatch30 crossings startup clean
+.PHONY: all venv rtl layout layout-png sim test pytest signoff readme mismatch30 crossings startup plots clean
 
 all: venv rtl layout
 
@@ -74,6 +74,13 @@ STARTUP_CORNERS := tt,slow_cold,slow_hot,fast_cold
 startup: all
 	signoff sim signoff/startup/startup.toml startup --corner $(STARTUP_CORNERS) --at drive=1,0 \
 		-j $(SIM_JOBS) --out build/startup; status=$$?; $(STAMP) build/startup/commit; exit $$status
+
+# datasheet plots from the last full run and the start-up run
+# The output-against-drive plot takes the model's sweep; NO_MODEL=1 draws it without.
+MODEL ?= build/model/drive_sweep.csv
+PLOT_MODEL = $(if $(NO_MODEL),--no-model,--model $(MODEL))
+plots: venv
+	$(PYTHON) doc/plot_datasheet.py build/signoff/doubler build/startup $(PLOT_MODEL)
 
 # README results table from the last full run
 readme: venv

@@ -62,13 +62,27 @@ Both build a Python environment under `build/venv` (numpy, scipy, matplotlib, py
 `make test`. `signoff/doubler.toml` judges the whole circuit with the drawn core extracted, and
 `signoff/core.toml` judges the core alone: DRC, LVS, extraction and its own output row.
 
-Three longer records run outside CI, and their last results are kept in `doc/design_notes.rst`:
+Four longer records run outside CI, and their last results are kept in `doc/design_notes.rst`:
 
 ```
 make crossings   # each block's shortest bench at the crossed corners, about 10 minutes on 8 cores
 make mismatch30  # rejection over 30 mismatch samples of another draw, about 12 minutes on 8 cores
+make startup     # start-up with vos_n released from either rail, drive on and off, about 55 CPU minutes
 make layout-png  # the layout picture doc/layout.png
 ```
+
+The start-up bench (`benches/startup.sp`, configuration `signoff/startup/startup.toml`) holds
+vos_n at VCC or at ground through the operating point and the first 2 ns, then releases it by a
+source that fades out within 50 ps. It prints the time from the release until the loop holds
+lock (`startup_high_ns`, `startup_low_ns`), with the same lock band as the lock rows, and the
+settled offset against a start from zero offset (`vos_high_shift_mv`, `vos_low_shift_mv`); a
+start that never locks, or settles more than 1 mV away, fails the run.
+
+`make plots` draws the datasheet's plots into `doc/` from `build/signoff/doubler` and
+`build/startup`, with the captions in `doc/datasheet_plots.rst`. It takes the model's drive sweep
+from `build/model/drive_sweep.csv` (columns `pin_dbm,pout_dbm`); `make plots NO_MODEL=1` draws the
+output against drive without it. Each run folder carries a `commit` stamp, which `make test` and
+`make startup` write.
 
 The rejection rows assume a balanced input: IN_N within 5 degrees of anti-phase with IN_P, at equal
 amplitude. The tailless gm pair passes common-mode current at the fundamental, which the quad's
@@ -88,7 +102,7 @@ SIGNOFF OPEN while it holds rows.
 | `rtl/` | the SAR controller in SystemVerilog |
 | `layout/` | the klayout.db script that draws the doubler core, and the script of its picture |
 | `benches/` | plain ngspice benches, their post scripts and the measurement module |
-| `signoff/` | the configurations, the locked limits and the pending list; `signoff/crossings/` holds the crossed corners that `make crossings` runs |
+| `signoff/` | the configurations, the locked limits and the pending list; `signoff/crossings/` holds the crossed corners that `make crossings` runs, and `signoff/startup/` the start-up bench |
 | `tests/` | pytest tests of the measurement code, and planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and the generator of the results below |
 
