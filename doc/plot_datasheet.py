@@ -10,6 +10,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+plt.rcParams.update({"axes.titlesize": 10, "axes.labelsize": 9, "xtick.labelsize": 8, "ytick.labelsize": 8})
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -132,14 +134,14 @@ def figure(figures, name, where):
 
 def provenance(runs):
     """Commit, folder and netlist of the runs behind one plot."""
-    roots = sorted({str(run.root) for run in runs})
-    commits = sorted({read_commit(run.root) for run in runs})
+    roots = sorted({run.root for run in runs}, key=str)
     kinds = {run.extracted() for run in runs}
     if len(kinds) > 1:
-        raise PlotError(f"the runs in {', '.join(roots)} mix the extracted core and the schematic")
+        raise PlotError(f"the runs in {', '.join(str(root) for root in roots)} mix the extracted core and the schematic")
     netlist = ("the extracted doubler core with the other blocks as schematics" if kinds.pop()
                else "schematics only")
-    return f"Commit {', '.join(commits)}, run folder {', '.join(roots)}, simulated on {netlist}."
+    folders = " and ".join(f"{root} at commit {read_commit(root)}" for root in roots)
+    return f"Runs in {folders}, simulated on {netlist}."
 
 
 # data of each plot
@@ -214,7 +216,7 @@ def plot_flatness(roots):
     ax.axhline(-3, **LIMIT_STYLE, label="output limit")
     ax.set_xlabel("Output frequency (GHz)")
     ax.set_ylabel("Output power (dBm)")
-    ax.set_title("Output power across the band, 0 dBm input (flatness bench)")
+    ax.set_title("Output across the band at 0 dBm input (flatness bench)")
     ax.legend(fontsize=8)
     return fig, runs, "Output power at twice the input frequency, 0 dBm input, into 100 ohm differential."
 
@@ -233,7 +235,8 @@ def plot_drive(roots, model):
         ax.plot(model_drive, model_pout, label="model")
     ax.set_xlabel("Input power (dBm)")
     ax.set_ylabel("Output power at 24 GHz (dBm)")
-    ax.set_title("Output against drive at tt, from the cg bench's closed-loop runs")
+    ax.set_title("Output against drive at tt (cg bench, closed loop)")
+    ax.set_xlim(-11, 7)
     ax.legend(fontsize=8)
     text = "Output power at 24 GHz against input power at 12 GHz, typical corner."
     text += f" The model's curve is read from {model}." if model is not None else " No model curve is drawn."
@@ -250,7 +253,7 @@ def plot_rejection(roots):
     ax.set_xticks(numbers)
     ax.set_xlabel("Mismatch sample")
     ax.set_ylabel("Fundamental rejection (dB)")
-    ax.set_title("Rejection over the mismatch samples at tt, 0 dBm input (rf bench)")
+    ax.set_title("Rejection over mismatch samples at tt, 0 dBm input (rf bench)")
     ax.legend(fontsize=8)
     return fig, runs, f"Fundamental rejection of {len(runs)} mismatch samples with no trim, typical corner."
 

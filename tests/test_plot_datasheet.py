@@ -134,3 +134,13 @@ def test_plots_need_a_model_choice(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(SystemExit):
         plot_datasheet.main([str(tmp_path)])
+
+
+def test_provenance_pairs_each_folder_with_its_commit(tmp_path):
+    runs = []
+    for name, commit in (("b", "4e3d6a6"), ("a", "fdc4f26")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "commit").write_text(commit)
+        runs.append(plot_datasheet.Run(tmp_path / name, make_run(tmp_path / name, "flatness", "tt")))
+    text = plot_datasheet.provenance(runs)
+    assert f"{tmp_path / 'a'} at commit fdc4f26 and {tmp_path / 'b'} at commit 4e3d6a6" in text
