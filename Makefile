@@ -67,12 +67,12 @@ crossings: all
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # start-up from vos_n held at either rail, drive on and off, at the locked corners, outside CI
-# Runs 8 simulations of 2 to 12 CPU minutes, about 55 CPU minutes (about 12 minutes on 8 cores);
+# Runs 16 simulations of 2 to 10 CPU minutes, about 70 CPU minutes (about 15 minutes on 8 cores);
 # SIM_JOBS=1 keeps it on one core.
 SIM_JOBS ?= 8
 STARTUP_CORNERS := tt,slow_cold,slow_hot,fast_cold
 startup: all
-	signoff sim signoff/startup/startup.toml startup --corner $(STARTUP_CORNERS) --at drive=1,0 \
+	signoff sim signoff/startup/startup.toml startup --corner $(STARTUP_CORNERS) --at drive=1,0 --at rail=1,0 \
 		-j $(SIM_JOBS) --out build/startup; status=$$?; $(STAMP) build/startup/commit; exit $$status
 
 # datasheet plots from the last full run and the start-up run

@@ -5,7 +5,6 @@ import sys
 import measure
 import postlib
 
-RAILS = ["high", "low"]
 VECTORS = ["sense_a", "sense_b", "vos_n", "vb_ref"]
 RELEASE_S = 2e-9
 
@@ -53,19 +52,15 @@ def main():
     reference = settled_offset(zero)
     postlib.emit("vos_zero_mv", reference * 1e3)
 
-    # starts from either rail
-    failures = []
-    for rail in RAILS:
-        print(f"post_startup: {rail} rail start")
-        wave = postlib.read(f"startup_{rail}", VECTORS)
-        try:
-            postlib.emit(f"startup_{rail}_ns", startup_time(wave, sense_ref) * 1e9)
-            postlib.emit(f"vos_{rail}_shift_mv", offset_shift(settled_offset(wave), reference) * 1e3)
-        except measure.MeasureError as error:
-            print(f"startup_{rail}: FAILED, {error}")
-            failures.append(rail)
-    if failures:
-        raise SystemExit(f"post_startup: no lock from the {' and '.join(failures)} rail")
+    # start from the rail
+    print("post_startup: rail start")
+    wave = postlib.read("startup_rail", VECTORS)
+    try:
+        postlib.emit("startup_ns", startup_time(wave, sense_ref) * 1e9)
+        postlib.emit("vos_shift_mv", offset_shift(settled_offset(wave), reference) * 1e3)
+    except measure.MeasureError as error:
+        print(f"startup: FAILED, {error}")
+        raise SystemExit("post_startup: no lock from the rail") from None
 
 
 if __name__ == "__main__":

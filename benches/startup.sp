@@ -1,4 +1,4 @@
-startup bench: duty-cycle loop start-up with vos_n released from either rail, drive on or off
+startup bench: duty-cycle loop start-up with vos_n released from a rail, drive on or off
 .param fin=12e9
 .include $ROOT/spice/doubler_path.spice
 .include $ROOT/benches/fixture.inc
@@ -17,11 +17,12 @@ Rdrive drive_flag 0 1meg
 Vtest test 0 pwl(0 {test_level*vdd_dig} 50p 0)
 
 * rail hold on vos_n, fading out at the release
-* The hold is a 1 S conductance to the rail that fades to nothing over 50 ps, so after the release
+* The bench's rail parameter picks VCC (1) or ground (0). The hold is a 1 S conductance to that
+* rail, on from the operating point, that fades to nothing over 50 ps, so after the release
 * nothing is left on vos_n but the loop's own load.
-.param hold_level=0 rail_level=0 t_release=2n t_fade=50p
+.param hold_level=0 t_release=2n t_fade=50p
 Vhold hold 0 pwl(0 {hold_level} {t_release} {hold_level} {t_release+t_fade} 0)
-Bhold 0 vos_n i = v(hold) * ({rail_level*vdd} - v(vos_n))
+Bhold 0 vos_n i = v(hold) * ({rail*vdd} - v(vos_n))
 
 * device under test
 Xdp in_p in_n out_p out_n iref test vb_ref sense_a sense_b vb_ref vos_n atest vcc vdd_dig 0 doubler_path
@@ -49,22 +50,15 @@ tran $step 80n 0 $step
 wrdata startup_zero v(sense_a) v(sense_b) v(vos_n) v(vb_ref)
 echo "startup: zero start done"
 
-* start from each rail, normal mode throughout
+* start from the rail, normal mode throughout
 * From the low rail the amplifier's first stage slews its 2 pF at about 17 mV/ns at tt, so the
 * record runs 160 ns to leave room for the slow corners.
 alterparam test_level = 0
 alterparam hold_level = 1
-alterparam rail_level = 1
 reset
 tran $step 160n 0 $step
-wrdata startup_high v(sense_a) v(sense_b) v(vos_n) v(vb_ref)
-echo "startup: high rail start done"
-
-alterparam rail_level = 0
-reset
-tran $step 160n 0 $step
-wrdata startup_low v(sense_a) v(sense_b) v(vos_n) v(vb_ref)
-echo "startup: low rail start done"
+wrdata startup_rail v(sense_a) v(sense_b) v(vos_n) v(vb_ref)
+echo "startup: rail start done"
 rusage time
 .endc
 .end

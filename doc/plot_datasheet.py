@@ -287,22 +287,25 @@ def plot_startup(roots):
     fig, axes = plt.subplots(1, 2, sharey=True, figsize=SIZE_IN, dpi=DPI)
     runs = []
     for ax, (drive, label) in zip(axes, [("1.0", "0 dBm input"), ("0.0", "no input")]):
-        run = find_run(roots, "startup", f"{STARTUP_CORNER}_drive_{drive}")
-        figures = run.figures()
-        for start, name, style in [("high", "startup_high_ns", "-"), ("low", "startup_low_ns", "-"),
-                                   ("zero", "lock_zero_ns", ":")]:
-            wave = measure.read_wrdata(run.file(f"startup_{start}"), ["sense_a", "sense_b", "vos_n", "vb_ref"])
+        for rail, start in [("1.0", "high"), ("0.0", "low")]:
+            run = find_run(roots, "startup", f"{STARTUP_CORNER}_drive_{drive}_rail_{rail}")
+            wave = measure.read_wrdata(run.file("startup_rail"), ["sense_a", "sense_b", "vos_n", "vb_ref"])
             t_mid, offset = averaged(wave["time"], wave["vb_ref"] - wave["vos_n"])
-            release = 0.0 if start == "zero" else RELEASE_S
-            lock_ns = figure(figures, name, run.folder / "post.log")
-            ax.plot((t_mid - release) * 1e9, offset * 1e3, style, label=f"{start}, lock {lock_ns:.0f} ns")
+            lock_ns = figure(run.figures(), "startup_ns", run.folder / "post.log")
+            ax.plot((t_mid - RELEASE_S) * 1e9, offset * 1e3, label=f"{start}, lock {lock_ns:.0f} ns")
+            runs.append(run)
+
+        # the zero start of the high-rail run, for the settled offset
+        wave = measure.read_wrdata(runs[-2].file("startup_zero"), ["sense_a", "sense_b", "vos_n", "vb_ref"])
+        t_mid, offset = averaged(wave["time"], wave["vb_ref"] - wave["vos_n"])
+        lock_ns = figure(runs[-2].figures(), "lock_zero_ns", runs[-2].folder / "post.log")
+        ax.plot(t_mid * 1e9, offset * 1e3, ":", label=f"zero, lock {lock_ns:.0f} ns")
+
         ax.set_title(label, fontsize=10)
         ax.set_xlabel("Time from release (ns)")
         ax.grid(True, linewidth=0.5, alpha=0.5)
-        runs.append(run)
-    axes[0].set_ylabel("Offset vb_ref - vos_n (mV)")
-    for ax in axes:
         ax.legend(fontsize=7)
+    axes[0].set_ylabel("Offset vb_ref - vos_n (mV)")
     fig.suptitle(f"Start-up from either rail at {STARTUP_CORNER} (startup bench)")
     text = ("Offset after vos_n is released from VCC (high) and from ground (low), against the start "
             "from zero offset, averaged over one input period.")

@@ -67,16 +67,17 @@ Four longer records run outside CI, and their last results are kept in `doc/desi
 ```
 make crossings   # each block's shortest bench at the crossed corners, about 10 minutes on 8 cores
 make mismatch30  # rejection over 30 mismatch samples of another draw, about 12 minutes on 8 cores
-make startup     # start-up with vos_n released from either rail, drive on and off, about 55 CPU minutes
+make startup     # start-up with vos_n released from either rail, drive on and off, about 70 CPU minutes
 make layout-png  # the layout picture doc/layout.png
 ```
 
 The start-up bench (`benches/startup.sp`, configuration `signoff/startup/startup.toml`) holds
-vos_n at VCC or at ground through the operating point and the first 2 ns, then releases it by a
-source that fades out within 50 ps. It prints the time from the release until the loop holds
-lock (`startup_high_ns`, `startup_low_ns`), with the same lock band as the lock rows, and the
-settled offset against a start from zero offset (`vos_high_shift_mv`, `vos_low_shift_mv`); a
-start that never locks, or settles more than 1 mV away, fails the run.
+vos_n at VCC (`rail=1`) or at ground (`rail=0`) through the operating point and the first 2 ns,
+then releases it by a source that fades out within 50 ps, with the 0 dBm input on (`drive=1`) or
+off (`drive=0`). It prints the time from the release until the loop holds lock (`startup_ns`),
+with the same lock band as the lock rows, and the settled offset against a start from zero offset
+in the same run (`vos_shift_mv`). A start that never locks, or settles more than 1 mV away, fails
+the run.
 
 `make plots` draws the datasheet's plots into `doc/` from `build/signoff/doubler` and
 `build/startup`, with the captions in `doc/datasheet_plots.rst`. It takes the model's drive sweep
