@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 VVP    := build/rtl/sar_controller.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout layout-png sim logic flow logic-delays test pytest signoff readme mismatch30 crossings model clean
+.PHONY: all venv rtl layout layout-png sim logic flow logic-delays test pytest signoff readme mismatch30 crossings model startup plots clean
 
 all: venv rtl layout
 
@@ -60,10 +60,14 @@ test: pytest signoff
 pytest: all
 	$(PYTHON) -m pytest -q tests
 
+# The commit stamp in each run folder names the runs in the datasheet's plot captions.
+STAMP = git describe --always --dirty >
+
 signoff: all
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
+		$(STAMP) build/signoff/$$(basename $$config .toml)/commit; \
 	done; exit $$status
 
 # rejection over 30 mismatch samples of another draw at typical, outside CI
@@ -84,6 +88,22 @@ crossings: all
 model: all
 	signoff sim signoff/doubler.toml model --corner tt -j 1 --out build/model/signoff
 	$(PYTHON) -m model.records build/model/signoff/spec/model/tt build/model
+
+# start-up from vos_n held at either rail, drive on and off, at the locked corners, outside CI
+# Runs 16 simulations of 2 to 10 CPU minutes, about 70 CPU minutes (about 15 minutes on 8 cores);
+# SIM_JOBS=1 keeps it on one core.
+SIM_JOBS ?= 8
+STARTUP_CORNERS := tt,slow_cold,slow_hot,fast_cold
+startup: all
+	signoff sim signoff/startup/startup.toml startup --corner $(STARTUP_CORNERS) --at drive=1,0 --at rail=1,0 \
+		-j $(SIM_JOBS) --out build/startup; status=$$?; $(STAMP) build/startup/commit; exit $$status
+
+# datasheet plots from the last full run and the start-up run
+# The output-against-drive plot takes the model's sweep; NO_MODEL=1 draws it without.
+MODEL ?= build/model/drive_sweep.csv
+PLOT_MODEL = $(if $(NO_MODEL),--no-model,--model $(MODEL))
+plots: venv
+	$(PYTHON) doc/plot_datasheet.py build/signoff/doubler build/startup $(PLOT_MODEL)
 
 # README results table from the last full run
 readme: venv
