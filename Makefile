@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 VVP    := build/rtl/sar_controller.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout layout-png sim logic flow logic-delays test pytest signoff readme mismatch30 crossings model startup plots clean
+.PHONY: all venv rtl layout layout-png sim logic flow logic-delays test pytest signoff readme mismatch30 crossings model startup plots datasheet clean
 
 all: venv rtl layout
 
@@ -108,6 +108,10 @@ plots: venv
 # README results table from the last full run
 readme: venv
 	$(PYTHON) doc/results_table.py README.md build/signoff/doubler build/signoff/core
+
+# datasheet tables and plots from the last full run and the start-up run
+datasheet: venv plots
+	$(PYTHON) doc/datasheet_table.py doc/datasheet.rst signoff/doubler.toml build/signoff/doubler build/startup
 
 clean:
 	rm -rf build

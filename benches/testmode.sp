@@ -48,7 +48,7 @@ save v(test) v(done) v(atest) v(code0) v(code1) v(code2) v(code3) v(code4) v(cod
 
 * Cap the step at 1.5 ps: the 12 GHz drive holds the accepted step near 1.4 ps anyway, and a
 * 3 ps cap had a third of the steps rejected, which cost 15% more Newton iterations.
-tran 1.5p 104n 0 1.5p
+tran 1.5p 105n 0 1.5p
 wrdata testmode.txt v(test) v(done) v(atest) v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref)
 + v(xdut.vdac) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 echo "testmode: transient written"

@@ -351,6 +351,11 @@ testmode over its CPU budget and too early for lock
    1.28 LSB), and the amplifier's second stage held at its mirror's V_SG gave 6.04 mV, both worse
    than the 4.26 mV of the start kept.
 
+testmode record too short after DONE
+   With the routed logic's delays and the kit's output buffers in the bench, DONE rose 0.6 ns
+   later at the slow corners (76.99 ns from TEST at slow_hot), and the post script refused a record
+   that ended 0.85 ns after it. The transient now runs to 105 ns.
+
 cg stopped at one open-loop code
    With the cascoded DAC, the cg run at tt and +3 dBm stopped at its top code (26): the transient's
    operating point, taken with the bench's .ic on vos_n and the amplifier's second stage set to the

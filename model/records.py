@@ -158,6 +158,7 @@ def main(signoff_folder, out_folder):
         rows.append([pin, extract.power_dbm(h2), extract.power_dbm(h2) - pin, core_at["offset"] * 1e3,
                      core_at["peak"] * 1e3])
     write_csv(out / "conversion.csv", ["pin_dbm", "pout_dbm", "gain_db", "quad_offset_mv", "tail_peak_ma"], rows)
+    write_csv(out / "drive_sweep.csv", ["pin_dbm", "pout_dbm"], [row[:2] for row in rows])
     plot(out / "conversion.png", DRIVES_DBM, {"model": [row[1] for row in rows]}, "input power (dBm)",
          "24 GHz output (dBm)", "Output against drive, 12 GHz input",
          {"transistors, offset held at the sense null": (marker_x, marker_y)})

@@ -74,3 +74,32 @@ def test_a_missing_table_fails(tmp_path):
 def test_an_empty_table_fails(tmp_path):
     with pytest.raises(SystemExit):
         datasheet_table.read_values(write(tmp_path, "row,where,value,unit,netlist\n"))
+
+
+def write_startup(root, corner, drive, rail, text):
+    folder = root / "spec" / "startup" / f"{corner}_drive_{drive}.0_rail_{rail}.0"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_startup_times_are_read_for_each_rail(tmp_path):
+    for corner in datasheet_table.CORNERS:
+        for drive in (0, 1):
+            write_startup(tmp_path, corner, drive, 1, "lock_zero_ns = 30.7\nstartup_ns = 53.5\n")
+            write_startup(tmp_path, corner, drive, 0, "lock_zero_ns = 30.7\nstartup_ns = 89.7\n")
+    header, body = datasheet_table.startup_table(tmp_path)
+    assert header[3] == "From VCC (ns)"
+    assert body[0] == ["tt", "0 dBm", "30.7", "53.5", "89.7"]
+    assert len(body) == 2 * len(datasheet_table.CORNERS)
+
+
+def test_a_missing_startup_run_fails(tmp_path):
+    write_startup(tmp_path, "tt", 1, 1, "lock_zero_ns = 30.7\nstartup_ns = 53.5\n")
+    with pytest.raises(SystemExit):
+        datasheet_table.startup_table(tmp_path)
+
+
+def test_a_failed_startup_run_fails(tmp_path):
+    write_startup(tmp_path, "tt", 1, 1, "lock_zero_ns = 30.7\nstartup: FAILED, never locked\n")
+    with pytest.raises(SystemExit):
+        datasheet_table.startup_table(tmp_path)

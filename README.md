@@ -106,6 +106,27 @@ from `build/model/drive_sweep.csv` (columns `pin_dbm,pout_dbm`); `make plots NO_
 output against drive without it. Each run folder carries a `commit` stamp, which `make test` and
 `make startup` write.
 
+The Python model (`model/`, numpy and scipy) follows the reduced duty-cycle doubler of the
+reference thesis (L. Piotto, "Frequency Doublers and Phase Shifters for D-band Phased Arrays in
+SiGe BiCMOS Technology", sections 2.1.1, 2.1.2 and 2.2.3): the quad's output current is the
+Fourier coefficient of its switching window times the transconductor's current, into the tank
+and through the buffer, and the loop gain is the replica's plant gain times the amplifier's two
+stages with their compensation, with the vos_n load. Fundamental leakage comes from each pair's
+offset and from input skew. The `model` bench fits every parameter at each corner from block
+simulations in the same run (the replica's plant at no drive, -6, 0 and +3 dBm, the amplifier,
+the tank and buffer, the core at held offsets), then prints the loop's phase margin at the worst
+drive (`pm_deg`), its 24 GHz output at 0 dBm against a transistor run of the same path
+(`error_db`), and its loop gain against the Tian-probe bench's (`pm_error_deg`,
+`lg_error_db`). `make model` writes the records too long for CI into `build/model`: output
+against drive from -10 to +6 dBm, output across the band, rejection against pair offset and
+input skew, and lock time against drive.
+
+In the whole-circuit benches (doubler, testmode) the SAR controller is co-simulated in Icarus,
+and its outputs reach the DAC and the comparator through the kit's standard cells that the flow
+placed on them (`sg13g2_buf_1`, and `sg13g2_buf_8` on STROBE), simulated as transistors on
+VDD_DIG. The bridges between the two take the delays of the routed logic up to those cells
+(`spice/sar_logic_delays.inc`, from `make logic-delays`), the slow Liberty's at both slow corners.
+
 The rejection rows assume a balanced input: IN_N within 5 degrees of anti-phase with IN_P, at equal
 amplitude. The tailless gm pair passes common-mode current at the fundamental, which the quad's
 windows do not cancel, so an unbalanced drive leaks the fundamental (the `rf_skew` bench shows
