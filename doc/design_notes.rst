@@ -294,6 +294,20 @@ gm trunks over the Metal2 current limit
    Metal2 or Metal4, 0.6 mA on 0.8 um of Metal1, and 5 mA on 3.7 um of Metal3 and 1.64 um of
    TopMetal1 (15 mA/um).
 
+CI over its 30 minutes
+   The clean-clone .ci/run of the README's results took 35.1 minutes of wall time on 8 cores
+   against the 30 aimed at. Its benches take 243.7 CPU minutes (the faults 3.2 more), so eight
+   cores need at least 31 minutes for them in any order, and four whole-path transients (testmode,
+   cg, doubler and atest) take 168 of them. Three attempts are recorded. Listing the longest
+   benches first kept the cores busy to the end, but the total is the bound. Halving cg's
+   open-loop windows from 10 to 5 ns would save about 20 CPU minutes: run at tt at -6 and +3 dBm,
+   the output moved by 0.02 to 0.05 dB, but vos_n drifted by up to 2.3 mV over a window instead
+   of 1.5 mV, so the open-loop points were less settled than the review asked and the change was
+   not kept. Running the core's configuration beside the whole circuit's would save under a
+   minute, because it takes 40 s. The model bench (9.1 CPU minutes over the corners), the flow
+   (2.7) and the logic's output buffers in the whole-circuit benches added to the total in this
+   revision.
+
 Model
 -----
 
@@ -375,6 +389,16 @@ cg open-loop points started from the closed-loop state
    in test mode and starts the transient there; the drift over each 10 ns window is printed.
    ngspice also drops vectors of an earlier plot after a new analysis, so values that outlive an
    analysis are carried in control-language variables.
+
+Start-up rail chosen by a string test
+   The first start-up deck chose the rail with `if $rail eq high` inside a `foreach`, which
+   ngspice read as a vector named high ("vector high is not available"), so both rail starts ran
+   from the same rail. The rail is now a bench parameter (`--at rail=1,0`).
+
+Start-up runs over the CPU budget
+   With the zero start and both rail starts in one transient, the fast_cold run with drive took
+   14.8 CPU minutes. Each run now holds the zero start and one rail start, 10.0 minutes at
+   fast_cold with drive, with the same figures to every printed digit at tt and fast_cold.
 
 Records outside CI
 ------------------
@@ -459,3 +483,13 @@ Rejection over 30 samples of another draw
    stretch, and the median was 47.1 dB. The first cut's schematic, in a held-out draw of
    30, had reached 32.75 dB. A first run of this target on the schematic with the one-finger core,
    before the core was drawn, gave 36.84 dB.
+
+Start-up from a railed offset
+   ``make startup`` ran the start-up bench at the four locked corners, with vos_n released from
+   VCC and from ground, with the 0 dBm input and with none, on the extracted core (commit 325aa4f
+   with uncommitted edits that the bench does not read). Every start locked and settled within
+   0.3 mV of the offset that a start from zero reaches, so neither rail gives a false lock. The
+   longest start was 110.3 ns, from ground at slow_cold with drive, against 38.4 ns from zero
+   offset in the same run. A railed start is limited by the error amplifier's slew rate (its
+   40 uA first stage charging the 2 pF Miller capacitor, about 17 mV/ns at tt). No row of the
+   specification bounds it, and the datasheet gives the table.

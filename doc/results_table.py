@@ -13,15 +13,18 @@ END = "<!-- results: end -->"
 def bench_minutes(spec_dir):
     """Minutes of each bench's runs and the longest run, from the times its files were written.
 
-    signoff writes run.sp as a run starts and ngspice's run.log last, and every run is one
-    thread, so with no more runs than cores the difference is the run's CPU time. ngspice's own
-    analysis time restarts at every reset, so it undercounts benches that reset.
+    signoff writes run.sp (a command bench's command.log.cmd) as a run starts and run.log
+    (command.log) last, and every run is one thread, so with no more runs than cores the
+    difference is the run's CPU time. ngspice's own analysis time restarts at every reset, so it
+    undercounts benches that reset.
     """
     minutes = {}
-    for deck in sorted(spec_dir.glob("*/*/run.sp")):
-        log = deck.with_name("run.log")
+    starts = [(deck, "run.log") for deck in spec_dir.glob("*/*/run.sp")]
+    starts += [(command, "command.log") for command in spec_dir.glob("*/*/command.log.cmd")]
+    for deck, log_name in sorted(starts):
+        log = deck.with_name(log_name)
         if not log.exists():
-            raise SystemExit(f"results_table: {deck} has no run.log")
+            raise SystemExit(f"results_table: {deck} has no {log_name}")
         run = (log.stat().st_mtime - deck.stat().st_mtime) / 60
         total, longest = minutes.get(deck.parent.parent.name, (0.0, 0.0))
         minutes[deck.parent.parent.name] = (total + run, max(longest, run))
@@ -40,12 +43,19 @@ def commit():
 EXTRACTED_MARK = "extracted by Magic"
 
 
+# benches that simulate no SPICE netlist, and the model's
+LOGIC_BENCHES = {"sar_bench", "sar_reset", "sar_flow"}
+MODEL_BENCH = "model"
+
+
 def bench_netlists(spec_dir):
-    """Each bench of a run, and whether every run of it simulated an extracted layout."""
+    """Each SPICE bench of a run, and whether every run of it simulated an extracted layout."""
     kinds = {}
     for cells in sorted(spec_dir.glob("*/*/cells.spice")):
-        extracted = EXTRACTED_MARK in cells.read_text()
         bench = cells.parent.parent.name
+        if bench in LOGIC_BENCHES:
+            continue
+        extracted = EXTRACTED_MARK in cells.read_text()
         kinds.setdefault(bench, set()).add(extracted)
     if not kinds:
         raise SystemExit(f"results_table: no cells.spice under {spec_dir}")
@@ -55,7 +65,8 @@ def bench_netlists(spec_dir):
     return {bench: seen.pop() for bench, seen in kinds.items()}
 
 
-def provenance(kinds):
+def provenance(kinds, spec_dir):
+    model = kinds.pop(MODEL_BENCH, None)
     extracted = sorted(bench for bench, drawn in kinds.items() if drawn)
     schematic = sorted(bench for bench, drawn in kinds.items() if not drawn)
     parts = []
@@ -64,7 +75,16 @@ def provenance(kinds):
                      "as schematics")
     if schematic:
         parts.append(f"{named(schematic)} simulated schematics only")
-    return "In that run " + ", and ".join(parts) + ". No figure comes from the model."
+    text = "In that run " + ", and ".join(parts) + "."
+    logic = sorted(bench for bench in LOGIC_BENCHES if (spec_dir / bench).is_dir())
+    if logic:
+        text += (f" {named(logic).capitalize()} ran the SAR logic in Icarus and the OpenROAD flow, "
+                 "with no SPICE netlist.")
+    if model is None:
+        return text + " No figure comes from the model."
+    source = "the extracted doubler core with the other blocks as schematics" if model else "schematics"
+    return (text + f" The rows that read model figures come from the Python model, which the model "
+            f"bench fitted to block simulations of {source}.")
 
 
 def named(benches):
@@ -82,7 +102,7 @@ def section(run_dirs):
         lines += [
             f"Results of `signoff run signoff/{run_dir.name}.toml` on commit {commit()}, read from "
             f"{run_dir.name}/report.json and written {stamp}. Its verdict was {report['verdict']}. "
-            + provenance(kinds),
+            + provenance(kinds, run_dir / "spec"),
             "",
             table,
             "",

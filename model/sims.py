@@ -116,6 +116,15 @@ class Runner:
 
 # common circuit lines
 
+# the chip's V/R reference current, as benches/fixture.inc makes it
+REFERENCE = """Vref_bg ref_bg 0 1.2
+Vref_sense ref_bg ref_r 0
+XRref ref_r 0 0 rppd w=1u l=46.4u
+Vcc_ref vcc_ref 0 {vdd}
+Firef vcc_ref iref Vref_sense 1
+"""
+
+
 def fixture(pin_dbm, skew_deg=0.0):
     amplitude = source_amplitude(pin_dbm) if pin_dbm is not None else 0.0
     return f"""
@@ -124,12 +133,7 @@ Vcc vcc 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
 
 * V/R reference current
-Vref_bg ref_bg 0 1.2
-Vref_sense ref_bg ref_r 0
-XRref ref_r 0 0 rppd w=1u l=46.4u
-Vcc_ref vcc_ref 0 {{vdd}}
-Firef vcc_ref iref Vref_sense 1
-
+{REFERENCE}
 * input through 50 ohm a side
 Vin_p src_p 0 sin(0 {amplitude:.6g} {FIN_HZ:.6g})
 Vin_n src_n 0 sin(0 {-amplitude:.6g} {FIN_HZ:.6g} 0 0 {skew_deg:.6g})
@@ -304,6 +308,21 @@ AMP_STEP_UP_S = 20e-9
 AMP_STEP_DOWN_S = 80e-9
 
 
+def amp_ac(filename):
+    """An AC run of the amplifier, writing the input error and its three nodes."""
+    return f"""ac dec 20 1e3 5e9
+let e_re = real(v(inp) - v(inn))
+let e_im = imag(v(inp) - v(inn))
+let s1_re = real(v(xamp.stage1))
+let s1_im = imag(v(xamp.stage1))
+let z_re = real(v(xamp.zero))
+let z_im = imag(v(xamp.zero))
+let o_re = real(v(out))
+let o_im = imag(v(out))
+wrdata {filename} e_re e_im s1_re s1_im z_re z_im o_re o_im
+"""
+
+
 def run_amplifier(runner, sense_a, sense_b, output, slew=True):
     """Amplifier at the loop's input and output levels: input drive, output injection, steps.
 
@@ -314,12 +333,7 @@ def run_amplifier(runner, sense_a, sense_b, output, slew=True):
     body = f"""
 * supplies and reference
 Vcc vcc 0 {{vdd}}
-Vref_bg ref_bg 0 1.2
-Vref_sense ref_bg ref_r 0
-XRref ref_r 0 0 rppd w=1u l=46.4u
-Vcc_ref vcc_ref 0 {{vdd}}
-Firef vcc_ref iref Vref_sense 1
-Xbias iref vb_ref vb_gm vcc 0 bias
+{REFERENCE}Xbias iref vb_ref vb_gm vcc 0 bias
 
 * inputs at the sense levels
 Vinp inp 0 dc {sense_a:.6g} ac 1 pulse({sense_a:.6g} {sense_a + 0.15:.6g} {AMP_STEP_UP_S:.6g} 0.1n 0.1n {AMP_STEP_DOWN_S - AMP_STEP_UP_S:.6g} 1)
@@ -331,7 +345,7 @@ Iinj 0 out dc 0 ac 0
 * amplifier
 Xamp inp inn out iref vcc 0 error_amp
 """
-    control = """
+    control = f"""
 save v(inp) v(inn) v(out) v(xamp.stage1) v(xamp.zero)
 op
 let out_dc = v(out)
@@ -339,31 +353,11 @@ let stage1_dc = v(xamp.stage1)
 print out_dc stage1_dc > amp_op.txt
 
 * input drive
-ac dec 20 1e3 5e9
-let e_re = real(v(inp) - v(inn))
-let e_im = imag(v(inp) - v(inn))
-let s1_re = real(v(xamp.stage1))
-let s1_im = imag(v(xamp.stage1))
-let z_re = real(v(xamp.zero))
-let z_im = imag(v(xamp.zero))
-let o_re = real(v(out))
-let o_im = imag(v(out))
-wrdata amp_drive.txt e_re e_im s1_re s1_im z_re z_im o_re o_im
-
+{amp_ac('amp_drive.txt')}
 * output injection
 alter @Vinp[acmag] = 0
 alter @Iinj[acmag] = 1
-ac dec 20 1e3 5e9
-let e_re = real(v(inp) - v(inn))
-let e_im = imag(v(inp) - v(inn))
-let s1_re = real(v(xamp.stage1))
-let s1_im = imag(v(xamp.stage1))
-let z_re = real(v(xamp.zero))
-let z_im = imag(v(xamp.zero))
-let o_re = real(v(out))
-let o_im = imag(v(out))
-wrdata amp_inject.txt e_re e_im s1_re s1_im z_re z_im o_re o_im
-"""
+{amp_ac('amp_inject.txt')}"""
     outputs = ["amp_op.txt", "amp_drive.txt", "amp_inject.txt"]
     if slew:
         control += f"""
@@ -396,12 +390,7 @@ def run_tank(runner, offset):
     body = f"""
 * supplies and reference, no drive
 Vcc vcc 0 {{vdd}}
-Vref_bg ref_bg 0 1.2
-Vref_sense ref_bg ref_r 0
-XRref ref_r 0 0 rppd w=1u l=46.4u
-Vcc_ref vcc_ref 0 {{vdd}}
-Firef vcc_ref iref Vref_sense 1
-Rsrc_p in_p 0 50
+{REFERENCE}Rsrc_p in_p 0 50
 Rsrc_n in_n 0 50
 Rload_p out_p 0 50
 Rload_n out_n 0 50
