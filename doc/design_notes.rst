@@ -295,10 +295,11 @@ gm trunks over the Metal2 current limit
    TopMetal1 (15 mA/um).
 
 CI over its 30 minutes
-   The clean-clone .ci/run of the README's results took 35.1 minutes of wall time on 8 cores
-   against the 30 aimed at. Its benches take 243.7 CPU minutes (the faults 3.2 more), so eight
-   cores need at least 31 minutes for them in any order, and four whole-path transients (testmode,
-   cg, doubler and atest) take 168 of them. Three attempts are recorded. Listing the longest
+   The clean-clone .ci/run of the README's results took 32.8 minutes of wall time on 8 cores
+   against the 30 aimed at (35.1 in the run before it, on e49dc81). Its benches take 224.5 CPU
+   minutes (243.7 in the run before), so eight cores need at least 28 minutes for them in any
+   order, and the faults take 3.1 more after them. Four whole-path transients (testmode, cg,
+   doubler and atest) take 155 of those minutes. Three attempts are recorded. Listing the longest
    benches first kept the cores busy to the end, but the total is the bound. Halving cg's
    open-loop windows from 10 to 5 ns would save about 20 CPU minutes: run at tt at -6 and +3 dBm,
    the output moved by 0.02 to 0.05 dB, but vos_n drifted by up to 2.3 mV over a window instead
