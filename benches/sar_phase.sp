@@ -25,13 +25,9 @@ Aout [c5_d c4_d c3_d c2_d c1_d c0_d strobe_d done_d] [c5 c4 c3 c2 c1 c0 strobe d
 .model logic_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2}
 .model logic_out dac_bridge out_low=0 out_high={vdd_dig} t_rise=50p t_fall=50p
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_controller.vvp"] delay=1p
-.model code_delay d_buffer rise_delay={sar_code_delay} fall_delay={sar_code_delay}
-.model strobe_delay d_buffer rise_delay={sar_strobe_delay} fall_delay={sar_strobe_delay}
 
-* delays of the routed logic, slow Liberty at both slow corners
+* delays of the routed logic: the models code_delay and strobe_delay
 .include $ROOT/spice/sar_logic_delays.inc
-.param sar_code_delay={vdd_dig < 1.14 ? sar_code_delay_slow : vdd_dig > 1.26 ? sar_code_delay_fast : sar_code_delay_typ}
-.param sar_strobe_delay={vdd_dig < 1.14 ? sar_strobe_delay_slow : vdd_dig > 1.26 ? sar_strobe_delay_fast : sar_strobe_delay_typ}
 
 .control
 set num_threads=1

@@ -36,6 +36,16 @@ def include_text(delays):
         lines.append(f"* {corner}, {condition}")
         lines.append(f".param sar_code_delay_{corner} = {code:.3f}n")
         lines.append(f".param sar_strobe_delay_{corner} = {delays[corner]['strobe'][3]:.3f}n")
+    lines += [
+        "",
+        "* the benches' corner by VDD_DIG, slow Liberty at both slow corners",
+        ".param sar_code_delay={vdd_dig < 1.14 ? sar_code_delay_slow : vdd_dig > 1.26 ? "
+        "sar_code_delay_fast : sar_code_delay_typ}",
+        ".param sar_strobe_delay={vdd_dig < 1.14 ? sar_strobe_delay_slow : vdd_dig > 1.26 ? "
+        "sar_strobe_delay_fast : sar_strobe_delay_typ}",
+        ".model code_delay d_buffer rise_delay={sar_code_delay} fall_delay={sar_code_delay}",
+        ".model strobe_delay d_buffer rise_delay={sar_strobe_delay} fall_delay={sar_strobe_delay}",
+    ]
     return "\n".join(lines) + "\n"
 
 

@@ -74,11 +74,11 @@ def parse_delays(text):
         checks = json.loads(text)["checks"]
     except (ValueError, KeyError, TypeError):
         raise FlowError("unreadable path report") from None
-    delays, gated = {}, set()
+    from_register, from_clock = {}, {}
     for check in checks:
         try:
             port = check["endpoint"]
-            from_clock = check["startpoint"] == check["source_clock_path"][0]["pin"]
+            gated = check["startpoint"] == check["source_clock_path"][0]["pin"]
             edge = check["source_clock_path"][0]["arrival"]
             *_, driver_in, driver_out, end = check["source_path"]
             if end["pin"] != port or driver_in["instance"] != driver_out["instance"]:
@@ -87,13 +87,11 @@ def parse_delays(text):
             entry = (driver_in["instance"], driver_in["cell"], driver_in["pin"], delay)
         except (KeyError, TypeError, ValueError, IndexError):
             raise FlowError("garbled path in the report") from None
-        if from_clock and port not in gated:
-            gated.add(port)
-            delays.pop(port, None)
-        if from_clock != (port in gated):
-            continue
-        if port not in delays or delay > delays[port][3]:
-            delays[port] = entry
+        (from_clock if gated else from_register).setdefault(port, []).append(entry)
+
+    # the latest path to each port, from the clock source where the port is gated
+    delays = {port: max(entries, key=lambda entry: entry[3])
+              for port, entries in {**from_register, **from_clock}.items()}
     if not delays:
         raise FlowError("no output paths in the report")
     return delays
