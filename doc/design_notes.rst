@@ -213,6 +213,12 @@ Unknown outputs missed by $isunknown
    Icarus returned 1 from $isunknown on a concatenation of known bits, so the logic bench flagged
    every output. The benches now test the reduction XOR of code, strobe and done against x.
 
+STROBE flagged high after TEST fell
+   The logic bench first failed searches where TEST fell mid-search: a strobe launched before the
+   fall reached the synchroniser was still high when the bench checked the cleared outputs. The
+   controller was right, since that strobe ends with its own half cycle; the bench now checks a
+   clock edge after the clear.
+
 Flow stopped by the power grid
    On a 45 um core the platform's power grid failed (PDN-0185): the core was too narrow for its
    TopMetal1 strap. The core is now fixed at 75 um, about a quarter full.
