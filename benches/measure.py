@@ -269,6 +269,28 @@ def drift(t, v, t_from, t_to):
     return float((area[3] - area[2] - area[1] + area[0]) / tenth)
 
 
+def settling_tail(t, v, t_end, spacing, f0, periods):
+    """Part of an exponential settling of v still to come after t_end, from three ripple-free means.
+
+    The means end at t_end - 2 spacing, t_end - spacing and t_end. Their two steps d1 and d2 fall
+    by r = d2 / d1 a spacing, so what is left after the last window's centre is d2 r / (1 - r),
+    with the sign of d2.
+    Steps that change sign leave at most the last step. Steps that do not shrink never settle.
+    """
+    spacing = _number("spacing", spacing, positive=True)
+    t_end = _number("t_end", t_end)
+    means = [harmonic(t, v, f0, 0, periods, t_end - n * spacing).real for n in (2, 1, 0)]
+    first, last = means[1] - means[0], means[2] - means[1]
+    if first == 0.0 or last == 0.0:
+        return last
+    ratio = last / first
+    if ratio < 0:
+        return last
+    if ratio >= 1:
+        raise MeasureError(f"not settling: the step of {last:.4g} is not smaller than the one before, {first:.4g}")
+    return last * ratio / (1 - ratio)
+
+
 def crossing_time(t, v, level, edge="rise", after=0.0):
     """First time after `after` at which v crosses level on the given edge, interpolated."""
     t, v = _waveform(t, v)

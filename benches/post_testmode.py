@@ -7,6 +7,7 @@ import postlib
 
 CODE_BITS = ["code0", "code1", "code2", "code3", "code4", "code5"]
 SETTLE_WINDOW_S = 5e-9
+FIN_HZ = 12e9
 
 
 def code_at(wave, t, at, threshold):
@@ -41,6 +42,8 @@ def main():
     vos_closed = postlib.window_mean(t, offset, t_test)
     postlib.emit("vos_closed_mv", vos_closed * 1e3)
     postlib.emit("vos_drift_mv", abs(measure.drift(t, wave["vos_n"], t_test - SETTLE_WINDOW_S, t_test)) * 1e3)
+    to_come = measure.settling_tail(t, offset, t_test, SETTLE_WINDOW_S, FIN_HZ, postlib.WINDOW_PERIODS)
+    postlib.emit("vos_to_come_lsb", abs(to_come) / postlib.LSB_V)
     postlib.emit("atest_normal_v", postlib.window_mean(t, wave["atest"], t_test))
 
     # search

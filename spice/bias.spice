@@ -29,4 +29,9 @@ XQg vb_gm bgm eg gnd npn13G2 Nx=1                       $ 1.5 mA/finger, as in t
 XReg1 eg eg2 gnd rppd w=4u l=2.55u                      $ 184 ohm: two in series make the gm unit's 367 ohm
 XReg2 eg2 gnd gnd rppd w=4u l=2.55u                     $ 184 ohm: 367 ohm at 1.5 mA gives 0.55 V
 XCg vb_gm gnd cap_cmim w=25u l=25u                      $ 0.9 pF decoupling
+
+* estimated wire loads, removed once drawn
+Cwref vb_ref gnd 30f                                    $ wire load: vb_ref to the core's, the replica's and the DAC's resistors
+Cwgm vb_gm gnd 20f                                      $ wire load: vb_gm to the core's base chokes
+Cwbn iref gnd 50f                                       $ wire load: the vbn gate line to every NMOS source
 .ends bias

@@ -39,4 +39,6 @@ XCfb sense_b gnd cap_cmim w=11.5u l=11.5u   $ 200 fF
 
 * estimated wire loads, removed once drawn
 Cwer er gnd 5f                              $ wire load: replica emitters
+Cwsa sense_a gnd 10f                        $ wire load: sense_a to the mode switch and the comparator
+Cwsb sense_b gnd 10f                        $ wire load: sense_b to the mode switch and the comparator
 .ends duty_replica

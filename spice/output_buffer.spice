@@ -20,4 +20,10 @@ XRsn en gnd gnd rppd w=10u l=5.1u          $ 140 ohm
 * output coupling
 XCop ep rf_p cap_cmim w=26u l=26u          $ 1 pF: 6.6 ohm at 24 GHz in series with 50 ohm
 XCon en rf_n cap_cmim w=26u l=26u          $ 1 pF
+
+* estimated wire loads, removed once drawn
+Cwep ep gnd 3f                             $ wire load: follower emitter to its sink and coupling plate
+Cwen en gnd 3f                             $ wire load
+Cwop rf_p gnd 10f                          $ wire load: 100 um of TopMetal2 from the coupling plate to the pad
+Cwon rf_n gnd 10f                          $ wire load
 .ends output_buffer

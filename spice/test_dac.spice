@@ -16,6 +16,15 @@ XMkp vcn feed vcc vcc sg13_hv_pmos w=40u l=2u ng=4        $ 25 uA, a quarter of 
 XMk1 vcn vcn stack gnd sg13_hv_nmos w=10u l=0.5u ng=1     $ XMfc's current density
 XMk2 stack stack gnd gnd sg13_hv_nmos w=2.5u l=1u ng=1    $ the IREF diode's density, so stack sits at vbn
 
+* start the feed
+* The feed and its cascode bias hold each other up, and with no current in either they stay off:
+* after a VCC ramp the feed once came up 294 ns late (slow_cold), and then only slowly, because
+* 100 uA must pull down the 6.7 pF of the feed's gate line. XMsu pulls the line down until the
+* bit sources' gate line, which only the running feed sets up, turns XMsd on and ends the kick.
+XMsp kick gnd vcc vcc sg13_hv_pmos w=1u l=10u ng=1        $ weak pull-up: a few uA, the only static cost
+XMsd kick vbd gnd gnd sg13_hv_nmos w=10u l=1u ng=2       $ ends the kick once vbd is up: wide, so vbd's 0.7 V outruns the pull-up
+XMsu feed kick gnd gnd sg13_hv_nmos w=2u l=1u ng=1        $ about 0.4 mA at full gate drive: the feed's line in about 15 ns
+
 * feed the bit currents back into vb_ref
 * vb_ref sits only 0.11 to 0.27 V below VCC, so the feed is a PMOS mirror in weak inversion.
 XMfd feed feed vcc vcc sg13_hv_pmos w=160u l=2u ng=16     $ diode at 0.6 uA/um, weak inversion
@@ -27,8 +36,8 @@ XMfs vb_ref feed vcc vcc sg13_hv_pmos w=1058u l=2u ng=126 $ 660 uA: the six bit 
 XMh vdac feed vcc vcc sg13_hv_pmos w=8u l=2u ng=1         $ 5 uA, IREF / 20
 
 * cascode bias for the bit currents
-XMcp vcas feed vcc vcc sg13_hv_pmos w=40u l=2u ng=4       $ 25 uA, a quarter of the feed
-XMcd vcas vcas gnd gnd sg13_hv_nmos w=1.5u l=2u ng=1      $ holds the bit sources near 0.45 V
+XMcp vcas feed vcc vcc sg13_hv_pmos w=160u l=2u ng=16     $ 100 uA, the feed's own: charges XCcas in about 15 ns at power-up
+XMcd vcas vcas gnd gnd sg13_hv_nmos w=6u l=2u ng=4        $ holds the bit sources near 0.45 V: four of the 25 uA finger
 XCcas vcas gnd cap_cmim w=26u l=26u                       $ 1 pF: the switching tails kick the cascode gates through their overlap
 
 * local gate line with 1 um fingers, so every bit is made of the same finger as its reference

@@ -20,6 +20,7 @@ from measure import (  # noqa: E402
     power_dbm,
     read_values,
     read_wrdata,
+    settling_tail,
     vce_max,
 )
 
@@ -262,3 +263,49 @@ def test_read_values_rejects_missing_and_garbled(tmp_path, text):
 def test_read_values_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_values(tmp_path / "absent.txt", ["ia1"])
+
+
+def settling_wave(amplitude, tau, ripple=0.0):
+    t = np.linspace(0.0, 40e-9, 40001)
+    v = 0.2 - amplitude * np.exp(-t / tau) + ripple * np.sin(2 * np.pi * 24e9 * t)
+    return t, v
+
+
+@pytest.mark.parametrize("amplitude", [0.05, -0.05])
+def test_settling_tail_of_an_exponential(amplitude):
+    # 50 mV settling with 10 ns: 1.01 mV left after the last window's centre at 39 ns, signed as
+    # the steps, ripple averaged out
+    t, v = settling_wave(amplitude, 10e-9, ripple=0.02)
+    tail = settling_tail(t, v, 40e-9, 5e-9, 12e9, 24)
+    assert tail == pytest.approx(amplitude * np.exp(-3.9), rel=0.01)
+
+
+def test_settling_tail_grows_with_the_time_constant():
+    # the same last step with a slower loop leaves more to come
+    t, fast = settling_wave(0.05, 5e-9)
+    _, slow = settling_wave(0.05, 20e-9)
+    fast_tail = settling_tail(t, fast, 40e-9, 5e-9, 12e9, 24)
+    slow_tail = settling_tail(t, slow, 40e-9, 5e-9, 12e9, 24)
+    assert fast_tail == pytest.approx(0.05 * np.exp(-7.8), rel=0.01)
+    assert slow_tail == pytest.approx(0.05 * np.exp(-1.95), rel=0.01)
+
+
+def test_settling_tail_refuses_a_ramp():
+    t = np.linspace(0.0, 40e-9, 40001)
+    with pytest.raises(MeasureError):
+        settling_tail(t, 1e6 * t, 40e-9, 5e-9, 12e9, 24)
+
+
+def test_settling_tail_of_a_ringing_wave_is_its_last_step():
+    t = np.linspace(0.0, 40e-9, 40001)
+    v = 0.01 * np.cos(2 * np.pi * t / 10e-9)
+    means = [harmonic(t, v, 12e9, 0, 24, 40e-9 - n * 5e-9).real for n in (1, 0)]
+    assert settling_tail(t, v, 40e-9, 5e-9, 12e9, 24) == pytest.approx(means[1] - means[0])
+
+
+def test_settling_tail_needs_the_record():
+    t, v = settling_wave(0.05, 10e-9)
+    with pytest.raises(MeasureError):
+        settling_tail(t, v, 11e-9, 5e-9, 12e9, 24)
+    with pytest.raises(MeasureError):
+        settling_tail(t, v[:-5], 40e-9, 5e-9, 12e9, 24)
