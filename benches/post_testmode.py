@@ -52,6 +52,8 @@ def main():
     postlib.emit("search_ns", (t_done - t_test) * 1e9)
     if t[-1] - t_done < 1e-9:
         raise measure.MeasureError("the record ends less than 1 ns after DONE")
+    lag = postlib.window_mean(t, wave["vos_n"] - wave["vdac"], t_done)
+    postlib.emit("follower_lag_mv", abs(lag) * 1e3)
     code = code_at(wave, t, t_done + 0.5e-9, logic_high / 2)
     postlib.emit("code_found", code)
     postlib.emit("code_minus_offset_lsb", code - vos_closed / postlib.LSB_V)

@@ -1,4 +1,4 @@
-testmode bench: SAR search of the null code against the closed-loop offset, TEST 0.1 ns after a clock edge
+testmode bench: SAR search of the null code from power-up against the closed-loop offset, TEST 0.1 ns after a clock edge
 .param fin=12e9
 .include $ROOT/spice/doubler_path.spice
 .include $ROOT/spice/sonde_doubler.spice
@@ -8,26 +8,16 @@ testmode bench: SAR search of the null code against the closed-loop offset, TEST
 Vclk clk 0 pulse(0 {vdd_dig} 1n 50p 50p 2.45n 5n)
 Vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd_dig})
 
-* TEST rises 0.1 ns after the clock edge at 26.025 ns, once the loop has settled from its start
-* The replica's sense nodes start from the operating point without drive, and the drive's first
-* nanoseconds push the offset up to 90 mV off at slow_cold, which takes the loop about 25 ns.
-Vtest test 0 pwl(0 0 26.125n 0 26.175n {vdd_dig})
+* VCC ramp at power-up
+* VCC reaches 95% at 9.5 ns. The loop, the bias and the DAC's feed start from nothing.
+Vramp vcc_ip vcc pwl(0 {-vdd} 10n 0)
 
-* start near lock: sqrt(2) times the quad drive below the simulated vb_ref, and the amplifier's
-* second stage at the V_SG that carries its 150 uA
-* vos_n is held only through the initial operating point, by a source that fades out within the
-* first picosecond. A .ic could only place it against an analytic vb_ref, which misses the diode's
-* temperature coefficient by up to 70 mV at the cold and hot corners, and the co-simulated SAR
-* cannot take an operating point and a reset before its one transient.
-.param quad_ratio=0.54
-.param vos_start={sqrt(2)*quad_ratio*vin_src/2}
-Vhold hold 0 pwl(0 1 1p 0)
-Bstart 0 xdut.vos_n i = v(hold) * (v(xdut.vb_ref) - {vos_start} - v(xdut.vos_n))
-.ic v(xdut.xpath.xamp.stage1)={vdd-0.78} v(xdut.xpath.xamp.zero)={vdd-0.78}
+* TEST rises as early as the datasheet allows, 0.1 ns after the clock edge at 141.025 ns
+Vtest test 0 pwl(0 0 141.125n 0 141.175n {vdd_dig})
 
 * device under test
 Xdut in_p in_n out_p out_n iref test rst_n clk code0 code1 code2 code3 code4 code5 done atest
-+ vcc vdd_dig 0 sonde_doubler
++ vcc_ip vdd_dig 0 sonde_doubler
 
 * SAR logic and its bridges; an unknown logic level reads as 0 V until reset acts
 * Every bridge carries its delays explicitly: left out, the adc_bridge adds 1 ns to CLK, TEST, RST_N and CMP.
@@ -45,7 +35,7 @@ save v(test) v(done) v(atest) v(code0) v(code1) v(code2) v(code3) v(code4) v(cod
 
 * Cap the step at 1.5 ps: the 12 GHz drive holds the accepted step near 1.4 ps anyway, and a
 * 3 ps cap had a third of the steps rejected, which cost 15% more Newton iterations.
-tran 1.5p 105n 0 1.5p
+tran 1.5p 222n 0 1.5p
 wrdata testmode.txt v(test) v(done) v(atest) v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref)
 + v(xdut.vdac) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 echo "testmode: transient written"

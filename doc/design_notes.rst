@@ -74,6 +74,19 @@ Follower VCE of 1.55 V
    below VCC. The shared node carries only common-mode current, and the largest VCE in rf is
    again a quad device's (1.49 V).
 
+Band edges lost to the tank's wire loads
+   The tank nodes carried only the drawn core's 31 fF a side. With the route to the coil and the
+   followers and the coil's own capacitance estimated (15 fF a side at first), the tank fell from
+   25.2 to 23.6 GHz at tt and the loaded Q rose to 2.45 at slow_cold, against 2.5. Recentred with
+   0.22 nH a half, the flatness bench read -3.06 dBm at 28 GHz at slow_hot, and at 0.2 nH with the
+   load lowered to 275 ohm for Q, -3.21 dBm at 20 GHz: a 15 fF load costs the tank about 1 dB of
+   gain-bandwidth, which no centring recovers. The estimate was then made from the route itself
+   (70 um of TopMetal1 at 0.065 fF/um, 5 fF) and half of the coil's 12 fF to substrate (6 fF), so
+   11 fF a side. The coil is 0.21 nH a half with its loss resistor scaled for Q = 10 and the load
+   290 ohm: 26.3 GHz and Q 2.08 at tt, Q 2.40 at slow_cold, and at slow_hot 20 GHz at -2.70 dBm,
+   24 GHz at -1.08 dBm and 28 GHz at -2.64 dBm (schematic runs with the extracted core, before
+   the power-down header).
+
 Duty-cycle loop
 ---------------
 
@@ -169,6 +182,17 @@ Dump leakage at 105 C
    With 0.5 um switch fingers and 0.4 V of gate difference, up to 7% of a bit's current leaked to
    the wrong side at fast_hot_low. The switches now use one 2 um finger per 10 uA and 0.5 V of
    difference.
+
+DAC feed without a start-up path
+   The DAC's feed mirror and the cascode bias of its input hold each other up, and with no current
+   in either they stay off. After a 10 ns VCC ramp the feed came up only 280 ns later at
+   slow_cold (bias and DAC alone), and a search started before then returned a wrong code. A
+   resistor of 200 kOhm into the cascode bias started it, but 100 uA then took 60 ns to pull down
+   the 6.7 pF of the feed's gate line, and the cascode bias behind its 1 pF took as long again.
+   The feed now has a kick: a weak PMOS pull-up holds an NMOS on the feed's line until the bit
+   sources' gate line rises, and the cascode bias runs at 100 uA (four times the current and the
+   width, so the same voltage). vb_ref is then within 1 mV of its final value 90 ns after the
+   ramp, and the step, output resistance and settling at every corner are as before.
 
 Search truncated
    With code k at k LSB, the SAR's rule (keep a trial bit unless CMP says the offset is too
