@@ -16,11 +16,17 @@ module sar_bench;
     logic       rst_n = 1'b0;
     logic       test = 1'b0;
     logic       cmp = 1'b0;
+    logic       pd = 1'b0;
     logic [5:0] code;
     logic       strobe;
     logic       done;
 
-    sar_controller dut (.clk, .rst_n, .test, .cmp, .code, .strobe, .done);
+    sar_controller dut (.clk, .rst_n, .test, .cmp, .pd, .code, .strobe, .done);
+
+    // take the counted wake from the controller
+    integer wake_cycles;
+
+    initial wake_cycles = dut.WAKE_CYCLES;
 
     // 200 MHz test clock
     always #(PERIOD / 2) clk = ~clk;
@@ -64,15 +70,25 @@ module sar_bench;
         end
     end
 
+    // count rising clock edges after PD falls
+    integer edges_after_pd = 0;
+
+    always @(posedge clk)
+        edges_after_pd = edges_after_pd + 1;
+
     // record DONE rising
+    integer done_edge = 0;
     real done_time = 0.0;
     integer done_edges = 0;
     integer search_strobes = 0;
     real longest = 0.0;
+    real longest_after_wake = 0.0;
+    logic after_wake = 1'b0;
 
     always @(posedge done) begin
         done_time = $realtime;
         done_edges = done_edges + 1;
+        done_edge = edges_after_pd;
     end
 
     function automatic integer rounded(input real value);
@@ -85,6 +101,15 @@ module sar_bench;
         failures = failures + 1;
         $display("FAIL %0.2f ns, null %0.3f: %s", $realtime, null_lsb, what);
     endtask
+
+    // flag any output that moves while PD is high or the wake is being counted
+    logic quiet = 1'b0;
+
+    always @(code or strobe or done) begin
+        if (quiet && (code !== 6'd0 || strobe !== 1'b0 || done !== 1'b0))
+            fail($sformatf("output moved during PD or the wake: code=%b strobe=%b done=%b", code,
+                           strobe, done));
+    end
 
     // raise TEST a given time after a rising clock edge
     task automatic raise_test(input real after_edge, output real raised);
@@ -105,8 +130,10 @@ module sar_bench;
             fail($sformatf("%s: DONE never rose", label));
             return;
         end
-        if (done_time - start > longest)
+        if (!after_wake && done_time - start > longest)
             longest = done_time - start;
+        if (after_wake && done_time - start > longest_after_wake)
+            longest_after_wake = done_time - start;
         if (done_time - start > SEARCH_LIMIT)
             fail($sformatf("%s: search took %0.2f ns", label, done_time - start));
         if (code !== expected[5:0])
@@ -150,12 +177,61 @@ module sar_bench;
         drop_test(label);
     endtask
 
+    // assert PD now and check that the outputs clear without a clock edge
+    task automatic assert_pd(input string label);
+        pd = 1'b1;
+        #0.05;
+        if (code !== 6'd0 || done !== 1'b0 || strobe !== 1'b0)
+            fail($sformatf("%s: outputs not cleared by PD", label));
+        quiet = 1'b1;
+    endtask
+
+    // release PD now
+    // The wake ends by the count's last edge, which comes no later than WAKE_CYCLES + 2
+    // periods after PD falls, the synchroniser's two edges included.
+    task automatic release_now(output real wake_end);
+        pd = 1'b0;
+        edges_after_pd = 0;
+        wake_end = $realtime + (wake_cycles + 2) * PERIOD;
+        search_strobes = strobes;
+        done_edges = 0;
+    endtask
+
+    // release PD a given time after a rising edge
+    task automatic release_pd(input real after_edge, output real wake_end);
+        @(posedge clk);
+        #(after_edge);
+        release_now(wake_end);
+    endtask
+
+    // hold the quiet check through the count's last edge
+    task automatic wait_wake();
+        wait (edges_after_pd >= wake_cycles + 2);
+        #(PERIOD / 2);
+        quiet = 1'b0;
+    endtask
+
+    // The search after a wake is timed from the wake's end, or from TEST rising if later.
+    // It starts on the edge after the count at the earliest, so DONE comes no earlier than
+    // 13 edges after the count's last one.
+    task automatic finish_wake(input real wake_end, input real raised, input string label);
+        after_wake = 1'b1;
+        finish_search(raised > wake_end ? raised : wake_end, label);
+        after_wake = 1'b0;
+        if (done_edges != 1)
+            fail($sformatf("%s: DONE rose %0d times after PD fell", label, done_edges));
+        if (done === 1'b1 && done_edge < wake_cycles + 15)
+            fail($sformatf("%s: DONE on edge %0d after PD fell", label, done_edge));
+    endtask
+
     real fractions [5] = '{-0.45, -0.2, 0.0, 0.3, 0.45};
+    real pd_phases [2] = '{0.1, PERIOD - 0.1};
     integer searches = 0;
 
     initial begin
         real raised;
         real null_value;
+        real wake_end;
 
         // reset
         repeat (2) @(posedge clk);
@@ -206,7 +282,86 @@ module sar_bench;
             searches = searches + 1;
         end
 
+        // PD at every step of a search and after it, released 0.1 ns after and before an edge
+        $display("sar_bench: PD during a search, wake of %0d cycles", wake_cycles);
+        for (int stop = 0; stop < 17; stop++) begin
+            for (int phase = 0; phase < 2; phase++) begin
+                null_lsb = 37.4 - 2.3 * stop;
+                raise_test(0.1, raised);
+                repeat (stop) @(posedge clk);
+                #(0.3 + 1.2 * (stop % 4));
+                assert_pd("PD during a search");
+                null_lsb = 9.7 + 3.1 * stop + 0.4 * phase;
+                repeat (stop % 3) @(posedge clk);
+                release_pd(pd_phases[phase], wake_end);
+                wait_wake();
+                finish_wake(wake_end, raised, "search after PD");
+                drop_test("search after PD");
+                searches = searches + 1;
+            end
+        end
+
+        // PD pulses shorter than a clock period, between two edges
+        $display("sar_bench: PD pulse between two clock edges");
+        for (int width = 0; width < 4; width++) begin
+            null_lsb = 50.2 - 11.0 * width;
+            raise_test(0.1, raised);
+            repeat (4 + 3 * width) @(posedge clk);
+            #0.2;
+            assert_pd("short PD");
+            #(0.5 + 1.3 * width);
+            release_now(wake_end);
+            wait_wake();
+            finish_wake(wake_end, raised, "search after a short PD");
+            drop_test("search after a short PD");
+            searches = searches + 1;
+        end
+
+        // TEST rising while PD is high
+        $display("sar_bench: TEST rising during PD");
+        for (int step = 0; step < 6; step++) begin
+            for (int phase = 0; phase < 2; phase++) begin
+                null_lsb = 3.6 + 10.8 * step - 0.3 * phase;
+                @(posedge clk);
+                #(0.7 + 0.8 * step);
+                assert_pd("PD before TEST");
+                #(3.1 + 4.3 * step);
+                test = 1'b1;
+                raised = $realtime;
+                repeat (step) @(posedge clk);
+                release_pd(pd_phases[phase], wake_end);
+                wait_wake();
+                finish_wake(wake_end, raised, "TEST rose during PD");
+                drop_test("TEST rose during PD");
+                searches = searches + 1;
+            end
+        end
+
+        // TEST rising in the last cycles of the counted wake, then just after it
+        $display("sar_bench: TEST rising during the wake");
+        for (int step = 0; step < 5; step++) begin
+            for (int phase = 0; phase < 2; phase++) begin
+                null_lsb = 61.3 - 13.9 * step + 0.2 * phase;
+                @(posedge clk);
+                #1.7;
+                assert_pd("PD before the wake");
+                #7.9;
+                release_pd(pd_phases[phase], wake_end);
+                if (step < 4)
+                    #((wake_cycles - 3 + step) * PERIOD + 0.1 + 2.3 * phase);
+                else
+                    wait_wake();
+                test = 1'b1;
+                raised = $realtime;
+                wait_wake();
+                finish_wake(wake_end, raised, "TEST rose during the wake");
+                drop_test("TEST rose during the wake");
+                searches = searches + 1;
+            end
+        end
+
         $display("sar_bench: %0d searches checked, the longest took %0.2f ns", searches, longest);
+        $display("sar_bench: the longest from the end of a wake took %0.2f ns", longest_after_wake);
         $display("failures = %0d", failures);
         $finish;
     end

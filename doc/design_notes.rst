@@ -241,6 +241,25 @@ Setup miss between STROBE and CMP
    slack is +0.13 ns (sar_flow, slow Liberty). The comparator's hold latch keeps CMP through the
    shorter strobe.
 
+Power-down flag with a set and a reset
+   The counted wake must follow PD and never RST_N alone, so the flop that remembers PD would be
+   set by PD and cleared by RST_N, both without a clock. Yosys emulated a flop with both an
+   asynchronous set and reset with several flops and a multiplexer. PD's two synchroniser flops
+   are now set by PD alone and cleared by the clock, and RST_N does not reach them. A reset that
+   covers fewer than two CLK edges after power-up can leave one counted wake behind it.
+
+Input bridges delayed the SAR phase bench by 1 ns
+   The sar_phase deck's input adc_bridge had no rise_delay or fall_delay, so ngspice's 1 ns
+   default delayed CLK, TEST, RST_N and CMP alike. With 1 ps given and the routed delays of the
+   controller with PD, the search takes 75.59 ns with TEST 0.1 ns after a clock edge and 70.79 ns
+   with TEST 0.1 ns before one (tt), against 76.56 and 71.76 ns before. The doubler and testmode
+   decks still use the default.
+
+Logic bench hung after a wake
+   A wait computed as the end of the wake minus the present time went negative once TEST rose
+   after the wake, and Icarus took it as a very long delay. The bench now ends its quiet check on
+   a counted clock edge.
+
 Layout
 ------
 

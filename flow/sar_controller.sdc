@@ -19,6 +19,11 @@ set_load 0.02 [get_ports done]
 # is not timed.
 set_false_path -from [get_ports test]
 
+# PD is asynchronous to CLK and resets every flop at once. Its release passes a
+# two-flop synchroniser before the wake is counted, and until then the flops it
+# releases with it keep their reset state or reload the count, so it is not timed.
+set_false_path -from [get_ports pd]
+
 # The tester releases RST_N 1 ns after a rising edge of its own clock; the
 # recovery and removal checks of the reset flops are timed from there.
 set_input_delay 1.0 -clock clk [get_ports rst_n]

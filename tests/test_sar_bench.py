@@ -26,9 +26,9 @@ def figure(result, name):
     return int(found[0])
 
 
-def mutate(old, new):
-    assert RTL.count(old) == 1
-    return RTL.replace(old, new)
+def mutate(old, new, rtl=RTL):
+    assert rtl.count(old) == 1
+    return rtl.replace(old, new)
 
 
 def test_clean_controller_passes(tmp_path):
@@ -56,9 +56,44 @@ def test_broken_search_fails(tmp_path, old, new):
 
 
 def test_search_that_ignores_test_falling_fails(tmp_path):
-    rtl = mutate("end else if (!test_sync) begin", "end else if (1'b0) begin")
+    rtl = mutate("end else if (!run) begin", "end else if (!awake) begin")
     bench = simulate("sar_bench", rtl, tmp_path)
     assert figure(bench, "failures") > 0
+
+
+def test_controller_that_ignores_pd_fails(tmp_path):
+    rtl = mutate("assign reset_n = rst_n && !pd;", "assign reset_n = rst_n;")
+    rtl = mutate("if (pd) begin", "if (1'b0) begin", rtl)
+    bench = simulate("sar_bench", rtl, tmp_path)
+    assert bench.returncode == 0
+    assert figure(bench, "failures") > 0
+
+
+@pytest.mark.parametrize("old, new", [
+    # PD reaches the search only through its synchroniser, not at once
+    ("assign reset_n = rst_n && !pd;", "assign reset_n = rst_n;"),
+    # a PD pulse between two clock edges is missed
+    ("always_ff @(posedge clk or posedge pd) begin", "always_ff @(posedge clk) begin"),
+    # no counted wake
+    ("wake_left <= WAKE_BITS'(WAKE_CYCLES);", "wake_left <= '0;"),
+    # the wake one cycle short
+    ("wake_left <= WAKE_BITS'(WAKE_CYCLES);", "wake_left <= WAKE_BITS'(WAKE_CYCLES - 1);"),
+    # PD's release through one flop instead of two
+    ("pd_sync <= pd_meta;", "pd_sync <= 1'b0;"),
+    # the search starts during the wake
+    ("assign run = test_sync && awake;", "assign run = test_sync;"),
+])
+def test_broken_power_down_fails(tmp_path, old, new):
+    bench = simulate("sar_bench", mutate(old, new), tmp_path)
+    assert figure(bench, "failures") > 0
+
+
+def test_search_left_unknown_under_pd(tmp_path):
+    # the search registers reset by RST_N alone
+    old = "    always_ff @(posedge clk or negedge reset_n) begin\n        if (!reset_n) begin\n            tried"
+    rtl = mutate(old, old.replace("reset_n", "rst_n"))
+    reset = simulate("sar_reset", rtl, tmp_path)
+    assert figure(reset, "unknown_outputs") > 0
 
 
 def test_unknown_output_stops_the_bench(tmp_path):
@@ -73,7 +108,8 @@ def test_unknown_output_stops_the_bench(tmp_path):
 
 
 def test_synchronous_reset_leaves_unknown_outputs(tmp_path):
-    rtl = RTL.replace("always_ff @(posedge clk or negedge rst_n)", "always_ff @(posedge clk)")
+    rtl = RTL.replace("always_ff @(posedge clk or negedge reset_n)", "always_ff @(posedge clk)")
+    assert rtl != RTL
     reset = simulate("sar_reset", rtl, tmp_path)
     assert figure(reset, "unknown_outputs") > 0
 

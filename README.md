@@ -86,14 +86,20 @@ make logic-delays   # the flow, then spice/sar_logic_delays.inc from the routed 
 ```
 
 The bench (`benches/sar_bench.sv`) searches every null from 0 to 63 LSB at five fractions of an
-LSB, each with TEST rising 0.1 ns after and 0.1 ns before a clock edge, then drops TEST and
-asserts reset mid-search. It checks the code against the rounded null, DONE, the six strobes of
-a search and the 80 ns search time, prints `failures = N`, and stops with a non-zero exit on any
-unknown output after reset. The reset test (`benches/sar_reset.sv`) holds reset while the inputs
-are unknown or toggling, then searches, and prints `unknown_outputs = N`. The flow script
-(`flow/sar_flow.py`) runs the stock flow with `flow/config.mk` and `flow/sar_controller.sdc`,
-times the routed netlist with one Liberty corner loaded at a time and a 5% derate, and prints
-`setup_slack_ns` (slow corner), `hold_slack_ns` (fast corner) and `route_violations`.
+LSB, each with TEST rising 0.1 ns after and 0.1 ns before a clock edge, then drops TEST and asserts
+reset mid-search. It checks the code against the rounded null, DONE, the six strobes of a search
+and the 80 ns search time, prints `failures = N`, and stops with a non-zero exit on any unknown
+output after reset. PD holds the controller in reset, and after PD falls it waits two synchroniser
+edges and a counted wake of `WAKE_CYCLES` CLK cycles (40 by default) before a search can start. The
+bench pulses PD at every step of a search and raises TEST during PD and during the wake, with PD
+released 0.1 ns after and before a clock edge, and checks that the outputs stay low through the
+wake and that the search after it ends within 80 ns. The reset test (`benches/sar_reset.sv`) holds
+reset while the inputs, PD among them, are unknown or toggling, powers a second controller up under
+PD alone with its clock stopped, then searches with both, and prints `unknown_outputs = N`. The
+flow script (`flow/sar_flow.py`) runs the stock flow with `flow/config.mk` and
+`flow/sar_controller.sdc`, times the routed netlist with one Liberty corner loaded at a time and a
+5% derate, and prints `setup_slack_ns` (slow corner), `hold_slack_ns` (fast corner) and
+`route_violations`.
 
 The start-up bench (`benches/startup.sp`, configuration `signoff/startup/startup.toml`) holds
 vos_n at VCC (`rail=1`) or at ground (`rail=0`) through the operating point and the first 2 ns,
