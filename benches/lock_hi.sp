@@ -1,5 +1,7 @@
 lock_hi bench: lock of the doubler path from zero offset, for the +3 dBm row
-.param fin=12e9
+* input at the low end of the band
+* Lock at +3 dBm is slowest at 10 GHz, where the input is loaded least and the plant gain is lowest.
+.param fin=10e9
 .include $ROOT/spice/doubler_path.spice
 .include $ROOT/benches/fixture.inc
 

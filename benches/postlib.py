@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,8 @@ LOCK_BAND_V = 0.015
 FIN_HZ = 12e9
 WINDOW_PERIODS = 24
 LSB_V = 0.010
+ASSIGNMENT = r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)"
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 def run_dir():
@@ -22,6 +25,54 @@ def run_dir():
     if not folder:
         raise measure.MeasureError("SIGNOFF_DIR is not set")
     return Path(folder)
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(t|g|meg|k|m|u|n|p|f)?", text.strip().lower())
+    if not match:
+        raise measure.MeasureError(f"not a plain SPICE number: {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def deck_param(name, deck="run.sp"):
+    """Value of a top-level .param in the deck that ran.
+
+    ngspice takes the last top-level definition of a name. signoff repeats the header's parameters
+    just before .end, so a value given with --at wins over the deck's own line.
+    """
+    path = Path(deck) if os.path.isabs(deck) else run_dir() / deck
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error.strerror}") from None
+    # keep the last definition outside subcircuits and the control block
+    value = None
+    depth = 0
+    in_control = False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".control":
+            in_control = True
+        elif keyword == ".endc":
+            in_control = False
+        elif keyword == ".subckt":
+            depth += 1
+        elif keyword == ".ends":
+            depth -= 1
+        elif keyword == ".end":
+            break
+        elif keyword == ".param" and depth == 0 and not in_control:
+            rest = line.split(maxsplit=1)[1] if len(words) > 1 else ""
+            assignments = re.findall(ASSIGNMENT, rest)
+            if re.sub(ASSIGNMENT, "", rest).strip():
+                raise measure.MeasureError(f"{path}: unparsed parameter line {line.strip()!r}")
+            for key, text in assignments:
+                if key.lower() == name.lower():
+                    value = spice_number(text)
+    if value is None:
+        raise measure.MeasureError(f"{path} defines no .param {name}")
+    return value
 
 
 def read(name, vectors):
