@@ -133,6 +133,56 @@ Phase margin of 58 degrees at fast_cold
    narrows the linear range to about 0.8 V against the 0.44 V sense error at zero offset, so lock
    at +3 dBm and slow_hot rose from 54.4 to 56.8 ns.
 
+Lock at +3 dBm over 60 ns with a 10 GHz input
+   The lock row was judged with a 12 GHz input only, 57.75 ns at slow_hot. A 10 GHz input is loaded
+   less and drives the replica harder, which lowers the plant gain, and at slow_hot the nominal
+   lock took 59.74 ns and three mismatch samples 60.19, 61.43 and 61.51 ns. The sense error settled
+   as one exponential of 16.8 ns, so the loop was too slow, not slew-limited. Less degeneration
+   alone (4.1 kOhm) gave 13% more bandwidth at slow_hot in the loop-gain bench but only 58.1
+   degrees at fast_cold, because the gain rises at every corner and the replica's phase falls
+   steeply above 100 MHz. A larger tail raises the pair's gm most at slow_hot, where the pair is
+   weakest, so it speeds lock there more than it lifts the no-drive crossover at fast_cold. A
+   100 uA tail with the 5.3 kOhm kept met both (lock in 48.98 ns at slow_hot, 68.5 degrees at
+   fast_cold), but the mirror's mismatch, referred to the input through the pair's current times
+   the degeneration, took the test-mode code error to 1.08 LSB at tt.
+
+   The amplifier now has a 100 uA tail, 2.6 kOhm of degeneration a side, 3 pF with 0.8 kOhm for the
+   zero near 100 MHz, and a 400 uA output stage whose 180 um device nulls the systematic offset. At
+   slow_hot and 10 GHz the time constant fell to 13.8 ns (22% more bandwidth) and lock to 49.59 ns.
+   The no-drive margin at fast_cold rose to 68.1 degrees (Tian probe) and 69.0 (model), the code
+   error is 0.80 LSB (0.75 before), and the amplifier draws 0.52 mA at tt instead of 0.36 mA. Lock
+   is slowest at 10 GHz at every corner, so lock_hi now runs there.
+
+   The figures below are from commit 8c12caf, with ``signoff sim signoff/doubler.toml lock_hi
+   --corner tt,slow_cold,slow_hot,fast_cold --at pin_dbm=3 --at fin=10e9,12e9,14e9`` and, for the
+   samples, ``--corner slow_hot --at pin_dbm=3 --samples 3 --seed 5``. Lock is in ns.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Input
+        - tt
+        - slow_cold
+        - slow_hot
+        - fast_cold
+      * - 10 GHz
+        - 36.57
+        - 46.16
+        - 49.59
+        - 28.00
+      * - 12 GHz
+        - 35.53
+        - 44.80
+        - 47.96
+        - 27.36
+      * - 14 GHz
+        - 34.37
+        - 43.09
+        - 46.03
+        - 26.70
+
+   The three mismatch samples at slow_hot and 10 GHz locked in 50.29, 50.46 and 49.98 ns.
+
 Test mode and logic
 -------------------
 
@@ -376,6 +426,14 @@ testmode record too short after DONE
    With the routed logic's delays and the kit's output buffers in the bench, DONE rose 0.6 ns
    later at the slow corners (76.99 ns from TEST at slow_hot), and the post script refused a record
    that ended 0.85 ns after it. The transient now runs to 105 ns.
+
+Lock figures taken at 12 GHz for any input
+   post_lock.py took the ripple period and the output harmonic at a fixed 12 GHz. On a lock_hi run
+   at 10 GHz and slow_hot it read lock at 54.58 ns instead of 52.18 and an output of -100 dBm. The
+   script now reads the input frequency from the deck that ran, the last top-level ``.param fin``
+   as ngspice takes it, and fails when the deck defines none. A value given with ``--at fin=``
+   follows the deck's own line in the run's deck, so it wins, and the 28 GHz output read at
+   14 GHz (2.9 dBm at tt) shows that ngspice used it.
 
 cg stopped at one open-loop code
    With the cascoded DAC, the cg run at tt and +3 dBm stopped at its top code (26): the transient's
