@@ -19,7 +19,7 @@ Vinp_loop inp_loop 0 {vdd-0.35}
 Lbreak out_loop inn_loop 1e9
 Cbreak drive inn_loop 1
 Vdrive drive 0 0 ac 1
-Xloop inp_loop inn_loop out_loop vbn vcc_loop 0 error_amp
+Xloop inp_loop inn_loop out_loop vbn vcc_loop vcc_loop 0 error_amp
 
 * vos_n load
 Cdirect_loop out_loop 0 0.5p
@@ -30,7 +30,7 @@ Cpad_loop atest_loop 0 1p
 
 * step the follower
 Vinp_step inp_step 0 pulse({vdd-0.35} {vdd-0.65} 100n 1n 1n 400n 1u)
-Xstep inp_step out_step out_step vbn vcc_step 0 error_amp
+Xstep inp_step out_step out_step vbn vcc_step vcc_step 0 error_amp
 
 * vos_n load
 Cdirect_step out_step 0 0.5p

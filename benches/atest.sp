@@ -25,10 +25,13 @@ Rcode4 code4_drive code4 1k
 Vcode5 code5_drive 0 {bit5*vdd_dig}
 Rcode5 code5_drive code5 1k
 
+* powered up
+Vpd pd 0 0
+
 * device under test with the DAC, and the comparator as the sense nodes' load, its strobe held low
-Xdp in_p in_n out_p out_n iref test vdac sense_a sense_b vb_ref vos_n atest vcc vdd_dig 0 doubler_path
-Xdac vb_ref code0 code1 code2 code3 code4 code5 vdac iref vcc vdd_dig 0 test_dac
-Xcmp sense_a sense_b strobe cmp iref vcc vdd_dig 0 test_comparator
+Xdp in_p in_n out_p out_n iref test pd vdac sense_a sense_b vb_ref vos_n atest wake_b vcc vcc_i vdd_dig 0 doubler_path
+Xdac vb_ref code0 code1 code2 code3 code4 code5 vdac iref wake_b vcc_i vdd_dig 0 test_dac
+Xcmp sense_a sense_b strobe cmp iref vcc_i vdd_dig 0 test_comparator
 Vstrobe strobe_drive 0 0
 Rstrobe strobe_drive strobe 1k
 

@@ -6,8 +6,11 @@ bias_op bench: bias levels and every HBT's VCE at the no-drive operating point
 * normal mode
 Vtest test 0 0
 
+* powered up
+Vpd pd 0 0
+
 * device under test
-Xdp in_p in_n out_p out_n iref test vb_ref sense_a sense_b vb_ref vos_n atest vcc vdd_dig 0 doubler_path
+Xdp in_p in_n out_p out_n iref test pd vb_ref sense_a sense_b vb_ref vos_n atest wake_b vcc vcc_i vdd_dig 0 doubler_path
 
 .control
 set num_threads=1
@@ -21,7 +24,8 @@ let vgm_emitter_v = v(xdp.xcore.egp1)
 let iref_ua = i(Vref_sense) * 1e6
 let icc_ma = -i(Vcc) * 1e3
 let i_bias_diode_ma = @q.xdp.xbias.xqd.qnpn13g2[ic] * 1e3
-print vcc_minus_vb_ref_v d_v ve0_v vgm_emitter_v iref_ua icc_ma i_bias_diode_ma
+let header_drop_mv = (v(vcc) - v(vcc_i)) * 1e3
+print vcc_minus_vb_ref_v d_v ve0_v vgm_emitter_v iref_ua icc_ma i_bias_diode_ma header_drop_mv
 
 * VCE of every HBT
 let vce_quad_25 = v(xdp.col_p) - v(xdp.xcore.ea)

@@ -18,9 +18,12 @@ Vcode3 code3 0 {bit3*vdd_dig}
 Vcode4 code4 0 {bit4*vdd_dig}
 Vcode5 code5 0 {bit5*vdd_dig}
 
+* powered up
+Vpd pd 0 0
+
 * device under test with the DAC
-Xdp in_p in_n out_p out_n iref test vdac sense_a sense_b vb_ref vos_n atest vcc vdd_dig 0 doubler_path
-Xdac vb_ref code0 code1 code2 code3 code4 code5 vdac iref vcc vdd_dig 0 test_dac
+Xdp in_p in_n out_p out_n iref test pd vdac sense_a sense_b vb_ref vos_n atest wake_b vcc vcc_i vdd_dig 0 doubler_path
+Xdac vb_ref code0 code1 code2 code3 code4 code5 vdac iref wake_b vcc_i vdd_dig 0 test_dac
 
 * analytic start offset, read back after the operating point
 Vstart start 0 {vos_start}

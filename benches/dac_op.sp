@@ -12,7 +12,7 @@ Vcc_ref vcc_ref 0 {vdd}
 Firef vcc_ref iref Vref_sense 1
 
 * vb_ref and the IREF diode from the bias block
-Xbias iref vb_ref vb_gm vcc 0 bias
+Xbias iref vb_ref vb_gm 0 vcc 0 bias
 
 * derive code bits
 Vcode code_value 0 0
@@ -25,7 +25,7 @@ Bc4 code4 0 V = {vdd_dig}*(floor(v(code_value)/16+0.03125) - 2*floor(v(code_valu
 Bc5 code5 0 V = {vdd_dig}*(floor(v(code_value)/32+0.015625) - 2*floor(v(code_value)/64+0.0078125)) + v(msb_step)
 
 * place the dac
-XDAC vb_ref code0 code1 code2 code3 code4 code5 vdac iref vcc vdd_dig 0 test_dac
+XDAC vb_ref code0 code1 code2 code3 code4 code5 vdac iref 0 vcc vdd_dig 0 test_dac
 
 * load with the choke
 Cload vdac 0 0.25p

@@ -8,13 +8,16 @@ doubler bench: whole circuit with the SAR logic, lock from zero offset, 24 GHz o
 Vclk clk 0 pulse(0 {vdd_dig} 1n 50p 50p 2.45n 5n)
 Vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd_dig})
 
+* powered up
+Vpd pd 0 0
+
 * zero offset at the start
 * The operating point is taken in test mode with CODE at 0, where the amplifier follows tap 0 of
 * the DAC (vb_ref), so vos_n starts at zero offset with the amplifier settled. TEST falls at t = 0.
 Vtest test 0 pwl(0 {vdd_dig} 50p 0)
 
 * device under test
-Xdut in_p in_n out_p out_n iref test rst_n clk code0 code1 code2 code3 code4 code5 done atest
+Xdut in_p in_n out_p out_n iref test rst_n clk pd code0 code1 code2 code3 code4 code5 done atest
 + vcc vdd_dig 0 sonde_doubler
 
 * SAR logic and its bridges; an unknown logic level reads as 0 V until reset acts

@@ -11,8 +11,11 @@ flatness bench: 2f output across the 20 to 28 GHz band at 0 dBm input
 * normal mode
 Vtest test 0 0
 
+* powered up
+Vpd pd 0 0
+
 * device under test
-Xdp in_p in_n out_p out_n iref test vb_ref sense_a sense_b vb_ref vos_n atest vcc vdd_dig 0 doubler_path
+Xdp in_p in_n out_p out_n iref test pd vb_ref sense_a sense_b vb_ref vos_n atest wake_b vcc vcc_i vdd_dig 0 doubler_path
 
 * analytic start offset, read back after the operating point
 Vstart start 0 {vos_start}

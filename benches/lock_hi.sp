@@ -8,8 +8,11 @@ lock_hi bench: lock of the doubler path from zero offset, for the +3 dBm row
 * amplifier follows vb_ref, so vos_n starts at zero offset with the amplifier settled. TEST falls at t = 0.
 Vtest test 0 pwl(0 {vdd_dig} 50p 0)
 
+* powered up
+Vpd pd 0 0
+
 * device under test
-Xdp in_p in_n out_p out_n iref test vb_ref sense_a sense_b vb_ref vos_n atest vcc vdd_dig 0 doubler_path
+Xdp in_p in_n out_p out_n iref test pd vb_ref sense_a sense_b vb_ref vos_n atest wake_b vcc vcc_i vdd_dig 0 doubler_path
 
 .control
 set num_threads=1

@@ -9,14 +9,18 @@ Vtest test 0 {test_level*vdd_dig}
 Vcode vb_ref dac_open 0.2
 XRdac dac_open vdac 0 rppd w=1u l=3.58u
 
+* powered up
+Vpd pd 0 0
+
 * doubler path wired as in doubler_path, the amplifier output apart
-Xbias iref vb_ref vb_gm vcc 0 bias
+Xpd pd vos_n vb_ref iref wake_b hold_b vcc vcc_i vdd_dig 0 power_down
+Xbias iref vb_ref vb_gm wake_b vcc_i 0 bias
 Xcore in_p in_n col_p col_n vos_n vb_ref vb_gm 0 doubler_core
-Xtank col_p col_n vcc 0 output_tank
-Xbuffer col_p col_n out_p out_n vcc 0 output_buffer
-Xreplica in_p in_n vos_rep vb_ref iref sense_a sense_b vcc 0 duty_replica
-Xamp amp_inp amp_inn amp_out iref vcc 0 error_amp
-Xmode test sense_a sense_b vdac vos_n amp_inp amp_inn vos_rep atest vcc vdd_dig 0 mode_switch
+Xtank col_p col_n vcc_i 0 output_tank
+Xbuffer col_p col_n out_p out_n vcc_i 0 output_buffer
+Xreplica in_p in_n vos_rep vb_ref iref sense_a sense_b vcc_i 0 duty_replica
+Xamp amp_inp amp_inn amp_out iref hold_b vcc_i 0 error_amp
+Xmode test sense_a sense_b vdac vos_n amp_inp amp_inn vos_rep atest vcc_i vdd_dig 0 mode_switch
 Cwvos vos_n 0 50f
 
 * Tian probe between the amplifier and vos_n

@@ -12,11 +12,14 @@ Vdac vdac 0 {vdac_level}
 Vamplitude amplitude 0 {vin_src}
 Ramplitude amplitude 0 1meg
 
+* powered up
+Vpd pd 0 0
+
 * doubler path with the amplifier in its loop
-Xdp in_p in_n out_p out_n iref test vdac sense_a sense_b vb_ref vos_n atest vcc vdd_dig 0 doubler_path
+Xdp in_p in_n out_p out_n iref test pd vdac sense_a sense_b vb_ref vos_n atest wake_b vcc vcc_i vdd_dig 0 doubler_path
 
 * comparator on sense nodes set by the bench, through the comparator bench's 300 ohm and 1 pF
-Vcm cm 0 {vdd-0.35}
+Vcm vcc_i cm 0.35
 Vdiff diff 0 {diff_level}
 Ecmp_a cmp_a cm diff 0 0.5
 Ecmp_b cmp_b cm diff 0 -0.5
@@ -25,7 +28,7 @@ Ccmp_a cmp_inp 0 1p
 Rcmp_b cmp_b cmp_inn 300
 Ccmp_b cmp_inn 0 1p
 Vstrobe strobe 0 pulse(0 {vdd_dig} 0.2n 50p 50p 2n 5n)
-Xcmp cmp_inp cmp_inn strobe cmp iref vcc vdd_dig 0 test_comparator
+Xcmp cmp_inp cmp_inn strobe cmp iref vcc_i vdd_dig 0 test_comparator
 Ccmp_load cmp 0 5f
 
 .control

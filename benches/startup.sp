@@ -24,8 +24,11 @@ Vtest test 0 pwl(0 {test_level*vdd_dig} 50p 0)
 Vhold hold 0 pwl(0 {hold_level} {t_release} {hold_level} {t_release+t_fade} 0)
 Bhold 0 vos_n i = v(hold) * ({rail*vdd} - v(vos_n))
 
+* powered up
+Vpd pd 0 0
+
 * device under test
-Xdp in_p in_n out_p out_n iref test vb_ref sense_a sense_b vb_ref vos_n atest vcc vdd_dig 0 doubler_path
+Xdp in_p in_n out_p out_n iref test pd vb_ref sense_a sense_b vb_ref vos_n atest wake_b vcc vcc_i vdd_dig 0 doubler_path
 
 .control
 set num_threads=1

@@ -8,6 +8,9 @@ testmode bench: SAR search of the null code against the closed-loop offset, TEST
 Vclk clk 0 pulse(0 {vdd_dig} 1n 50p 50p 2.45n 5n)
 Vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd_dig})
 
+* powered up
+Vpd pd 0 0
+
 * TEST rises 0.1 ns after the clock edge at 26.025 ns, once the loop has settled from its start
 * The replica's sense nodes start from the operating point without drive, and the drive's first
 * nanoseconds push the offset up to 90 mV off at slow_cold, which takes the loop about 25 ns.
@@ -26,7 +29,7 @@ Bstart 0 xdut.vos_n i = v(hold) * (v(xdut.vb_ref) - {vos_start} - v(xdut.vos_n))
 .ic v(xdut.xpath.xamp.stage1)={vdd-0.78} v(xdut.xpath.xamp.zero)={vdd-0.78}
 
 * device under test
-Xdut in_p in_n out_p out_n iref test rst_n clk code0 code1 code2 code3 code4 code5 done atest
+Xdut in_p in_n out_p out_n iref test rst_n clk pd code0 code1 code2 code3 code4 code5 done atest
 + vcc vdd_dig 0 sonde_doubler
 
 * SAR logic and its bridges; an unknown logic level reads as 0 V until reset acts

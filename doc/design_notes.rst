@@ -315,6 +315,63 @@ CI over its 30 minutes
    (2.7) and the logic's output buffers in the whole-circuit benches added to the total in this
    revision.
 
+Power-down
+----------
+
+Operating point lost in power-down
+   With the header off, vcc_i and the PMOS gate lines had no DC path, and the operating point of
+   the wake bench failed at tt after gmin and source stepping. An NMOS now holds vcc_i at ground
+   while the header is off, and the operating point converges.
+
+Operating point lost through gmin steps on the delay nodes
+   The first wake delays ran from ground to VCC after PD fell, so while the IP ran their nodes
+   were held high only through 65 and 30 kOhm. The gmin steps of the operating point pulled them
+   low, which turned the header off, and the powered-up operating point failed at tt. Every delay
+   node now sits at ground while the IP runs and is charged to VCC in power-down.
+
+Amplifier wound up while vos_n was held
+   With vos_n shorted to vb_ref, the replica conducts half the period and the amplifier sees its
+   largest error, so its first stage railed (stage1 at 2.4 V) and its Miller capacitor charged.
+   After the release vos_n fell to 1.42 V, 0.85 V below vb_ref, and the loop had not locked
+   140 ns after PD fell (tt). A PMOS in the amplifier now ties stage1 to the mirror node while
+   the offset is held, where the output stage balances its sink, so the loop starts as from the
+   follower's zero-offset start.
+
+Collectors ahead of the bases on the wake
+   The header lifts every collector with vcc_i, while vb_ref, which sets the quad and replica
+   bases, follows only once IREF has charged vbn (about 30 ns) and the PMOS gate lines have
+   fallen to their levels. The largest VCE on the wake at tt and 2.5 V was 1.79 V (quad) and
+   2.0 V (replica) with the header on at once, 1.93 and 2.13 V with the header held until vbn had
+   charged, and 1.89 V (replica) with vcc_i rising over about 15 ns behind a 2 kOhm gate
+   resistor and the gate lines released from ground. In the last run vbn overshot by 60 mV as
+   vcc_i rose, n1 fell to 0.79 V and vb_ref lagged vcc_i by about 1.1 V. Three attempts are
+   recorded; the row pd_vce_wake stays pending.
+
+Operating point lost through the offset short and the clamp
+   With the power-down devices in the path, the rf bench's operating point failed at slow_hot
+   with a 40 um PMOS offset short, and at slow_cold with a 10 um stage1 clamp in the amplifier;
+   removing either device alone restored it. Both are off while the IP runs. With a 10 um short
+   and a 2 um clamp the rf bench's operating point converges at all four corners.
+
+Sinks released before the rail on entry
+   When PD rose, vbn was pulled low at once while the header took about 10 ns to turn off. The
+   gm pair lost its current with the quad bases still up, and its VCE reached 1.66 V at tt. vbn
+   is now pulled low only once vcc_i has fallen below an inverter's threshold, and released as
+   soon as PD falls. The entry bench then read 1.47 V at tt and 0 dBm, and 1.37 V once the
+   header was also turned off at once.
+
+Header leaking 100 ns after entry
+   With the gate resistor in both directions, the header gate was still about 0.2 V below VCC
+   100 ns after PD rose and the 10 mm header leaked 17 uA (tt). A PMOS now pulls the gate to VCC
+   directly when PD rises, and the resistor sets only the turn-on.
+
+DAC feed late on the wake
+   The DAC's feed is self-biased. Pulled to ground while the header is off and released with the
+   rail, it still had not settled 145 ns after PD fell (tt, feed 1.66 V and falling, vbd 0.35 V
+   and rising). Its start moves vb_ref by about 1 mV/ns at the end of the wake run, and the loop,
+   which tracks vb_ref with a time constant near 16 ns, was 74 mV of sense error outside lock at
+   148 ns. The DAC's own start-up path is needed before pd_wake can be judged.
+
 Model
 -----
 

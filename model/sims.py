@@ -125,13 +125,20 @@ Firef vcc_ref iref Vref_sense 1
 """
 
 
+# the supply header, powered up, so every block sits on vcc_i behind its drop
+def supply_header(offset_node="vos_n"):
+    return f"""Vpd pd 0 0
+Xpd pd {offset_node} vb_ref iref wake_b hold_b vcc vcc_i vdd_dig 0 power_down
+"""
+
+
 def fixture(pin_dbm, skew_deg=0.0):
     amplitude = source_amplitude(pin_dbm) if pin_dbm is not None else 0.0
     return f"""
 * supplies
 Vcc vcc 0 {{vdd}}
 Vdig vdd_dig 0 {{vdd_dig}}
-
+{supply_header()}
 * V/R reference current
 {REFERENCE}
 * input through 50 ohm a side
@@ -157,18 +164,18 @@ Vcode vb_ref dac_open 0.2
 XRdac dac_open vdac 0 rppd w=1u l=3.58u
 
 * doubler path, collector currents probed
-Xbias iref vb_ref vb_gm vcc 0 bias
+Xbias iref vb_ref vb_gm wake_b vcc_i 0 bias
 Xcore in_p in_n col_p col_n vos_n vb_ref vb_gm 0 doubler_core
 Vcol_p col_p tank_p 0
 Vcol_n col_n tank_n 0
-Xtank tank_p tank_n vcc 0 output_tank
-Xbuffer tank_p tank_n out_p out_n vcc 0 output_buffer
-Xreplica in_p in_n vos_rep vb_ref iref sense_a sense_b vcc 0 duty_replica
-Xmode test sense_a sense_b vdac vos_n amp_inp amp_inn vos_rep atest vcc vdd_dig 0 mode_switch
+Xtank tank_p tank_n vcc_i 0 output_tank
+Xbuffer tank_p tank_n out_p out_n vcc_i 0 output_buffer
+Xreplica in_p in_n vos_rep vb_ref iref sense_a sense_b vcc_i 0 duty_replica
+Xmode test sense_a sense_b vdac vos_n amp_inp amp_inn vos_rep atest vcc_i vdd_dig 0 mode_switch
 Cwvos vos_n 0 50f
 
 * amplifier at its own operating point, its output on a copy of vos_n
-Xamp amp_inp amp_inn amp_out iref vcc 0 error_amp
+Xamp amp_inp amp_inn amp_out iref hold_b vcc_i 0 error_amp
 Eamp amp_out 0 vos_n 0 1
 
 * offset hold
@@ -189,7 +196,7 @@ Lhold hold_n vos_n 1g
 Iinj 0 vos_n dc 0 ac 1"""
     body = fixture(None) + path_without_amplifier(hold)
     control = """
-save v(sense_a) v(sense_b) v(vb_ref) v(vos_n) v(vcc) i(Vcol_p) i(Vcol_n)
+save v(sense_a) v(sense_b) v(vb_ref) v(vos_n) v(vcc_i) i(Vcol_p) i(Vcol_n)
 + v(xcore.egp1) v(xcore.egp2) v(xcore.egp3) v(xcore.egp4) v(xcore.egn1) v(xcore.egn2) v(xcore.egn3) v(xcore.egn4)
 
 * sweep the offset across the null
@@ -207,7 +214,7 @@ let vb_ref = v(vb_ref)
 let vos_n = v(vos_n)
 let sense_a = v(sense_a)
 let sense_b = v(sense_b)
-let vcc_op = v(vcc)
+let vcc_op = v(vcc_i)
 let collector_dc = -(i(Vcol_p) + i(Vcol_n))
 let emitters_p = v(xcore.egp1) + v(xcore.egp2) + v(xcore.egp3) + v(xcore.egp4)
 let emitters_n = v(xcore.egn1) + v(xcore.egn2) + v(xcore.egn3) + v(xcore.egn4)
@@ -333,7 +340,8 @@ def run_amplifier(runner, sense_a, sense_b, output, slew=True):
     body = f"""
 * supplies and reference
 Vcc vcc 0 {{vdd}}
-{REFERENCE}Xbias iref vb_ref vb_gm vcc 0 bias
+Vdig vdd_dig 0 {{vdd_dig}}
+{REFERENCE}{supply_header("out")}Xbias iref vb_ref vb_gm wake_b vcc_i 0 bias
 
 * inputs at the sense levels
 Vinp inp 0 dc {sense_a:.6g} ac 1 pulse({sense_a:.6g} {sense_a + 0.15:.6g} {AMP_STEP_UP_S:.6g} 0.1n 0.1n {AMP_STEP_DOWN_S - AMP_STEP_UP_S:.6g} 1)
@@ -343,7 +351,7 @@ Cinn inn 0 1
 Iinj 0 out dc 0 ac 0
 
 * amplifier
-Xamp inp inn out iref vcc 0 error_amp
+Xamp inp inn out iref hold_b vcc_i 0 error_amp
 """
     control = f"""
 save v(inp) v(inn) v(out) v(xamp.stage1) v(xamp.zero)
@@ -390,7 +398,8 @@ def run_tank(runner, offset):
     body = f"""
 * supplies and reference, no drive
 Vcc vcc 0 {{vdd}}
-{REFERENCE}Rsrc_p in_p 0 50
+Vdig vdd_dig 0 {{vdd_dig}}
+{REFERENCE}{supply_header()}Rsrc_p in_p 0 50
 Rsrc_n in_n 0 50
 Rload_p out_p 0 50
 Rload_n out_n 0 50
@@ -398,11 +407,11 @@ Cload_p out_p 0 20f
 Cload_n out_n 0 20f
 
 * core held at the offset, with its tank and buffer
-Xbias iref vb_ref vb_gm vcc 0 bias
+Xbias iref vb_ref vb_gm wake_b vcc_i 0 bias
 Vhold vb_ref vos_n {offset:.6g}
 Xcore in_p in_n col_p col_n vos_n vb_ref vb_gm 0 doubler_core
-Xtank col_p col_n vcc 0 output_tank
-Xbuffer col_p col_n out_p out_n vcc 0 output_buffer
+Xtank col_p col_n vcc_i 0 output_tank
+Xbuffer col_p col_n out_p out_n vcc_i 0 output_buffer
 
 * differential test current
 Itest_p 0 col_p dc 0 ac 0.5

@@ -1,11 +1,12 @@
 * bias distribution
-.subckt bias iref vb_ref vb_gm vcc gnd
+.subckt bias iref vb_ref vb_gm wake_b vcc gnd
 
 * reference mirror
 * IREF is the NMOS gate line (vbn) of every sink in the IP
 XMr iref iref gnd gnd sg13_hv_nmos w=10u l=1u ng=2      $ IREF 100 uA, 0.35 V of overdrive
 XMpn vbp iref gnd gnd sg13_hv_nmos w=10u l=1u ng=2       $ 100 uA into the PMOS diode
 XMpd vbp vbp vcc vcc sg13_hv_pmos w=40u l=1u ng=4       $ PMOS diode, low overdrive so the sources work near 0.25 V
+XMpw vbp wake_b gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2  $ wake: vbp rises from ground with the rail
 
 * emitter level n1 = VCC - D
 * The drop is 5 mA in 214 ohm rather than 100 uA in 12 kOhm because n1 also takes the diode's
@@ -18,6 +19,7 @@ XMd n1 iref gnd gnd sg13_hv_nmos w=550u l=1u ng=55      $ 5.5 mA: 5 mA for D plu
 * kept in weak inversion, which stays saturated with 0.1 V across it.
 XMpr vbr vbr vcc vcc sg13_hv_pmos w=160u l=1u ng=16     $ 100 uA at 0.6 uA/um, weak inversion
 XMnr vbr iref gnd gnd sg13_hv_nmos w=10u l=1u ng=2      $ 100 uA into the weak PMOS diode
+XMrw vbr wake_b gnd gnd sg13_hv_nmos w=10u l=0.45u ng=2  $ wake: vbr rises from ground with the rail
 XMps vb_ref vbr vcc vcc sg13_hv_pmos w=800u l=1u ng=80  $ 0.5 mA into the diode; the DAC feeds its own current
 XQd vb_ref vb_ref n1 gnd npn13G2 Nx=1                   $ 0.4 mA in one finger, the quad's density near its peak
 XCr vb_ref gnd cap_cmim w=25u l=25u                     $ 0.9 pF: holds vb_ref against the chokes' ripple

@@ -1,5 +1,5 @@
 * error amplifier
-.subckt error_amp inp inn out vbn vcc gnd
+.subckt error_amp inp inn out vbn hold_b vcc gnd
 
 * sense the error with a degenerated pair on one tail
 * The pair shares one tail so that no tail mismatch reaches the input. Keep the pair small, because
@@ -15,6 +15,7 @@ XM5 tail vbn gnd gnd sg13_hv_nmos w=4u l=1u ng=1 $ 40 uA from vbn
 * With the inputs 0.35 V below vcc this keeps V_GD of the pair under 0.55 V, while body effect lifts its threshold to about 0.85 V.
 XM3 mirror mirror vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 $ wide and short for a low VSG at 20 uA
 XM4 stage1 mirror vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 $ matches XM3
+XMw stage1 hold_b mirror vcc sg13_hv_pmos w=2u l=0.45u ng=1 $ wake: stage1 held near the balanced level, so the output does not wind up; 10 um lost the operating point at slow_cold
 
 * drive vos_n
 XM6 out stage1 vcc vcc sg13_hv_pmos w=300u l=0.5u ng=60 $ 15 times XM3 for 300 uA at the mirror's VSG: twice the first cut's current lifts the output pole against vos_n's 0.85 pF

@@ -1,13 +1,19 @@
 * sonde-doubler top level
-.subckt sonde_doubler in_p in_n out_p out_n iref test rst_n clk
+.subckt sonde_doubler in_p in_n out_p out_n iref test rst_n clk pd
 + code0 code1 code2 code3 code4 code5 done atest vcc vdd_dig gnd
 
 * signal path and duty-cycle loop
-Xpath in_p in_n out_p out_n iref test vdac sense_a sense_b vb_ref vos_n atest vcc vdd_dig gnd doubler_path
+Xpath in_p in_n out_p out_n iref test pd vdac sense_a sense_b vb_ref vos_n atest wake_b vcc vcc_i vdd_dig gnd
++ doubler_path
 
 * test-mode offset search
-Xdac vb_ref code0 code1 code2 code3 code4 code5 vdac iref vcc vdd_dig gnd test_dac
-Xcmp sense_a sense_b strobe cmp iref vcc vdd_dig gnd test_comparator
+Xdac vb_ref code0 code1 code2 code3 code4 code5 vdac iref wake_b vcc_i vdd_dig gnd test_dac
+Xcmp sense_a sense_b strobe cmp iref vcc_i vdd_dig gnd test_comparator
+
+* estimated wire loads, removed once drawn
+Cwrail vcc_i gnd 100f               $ wire load: vcc_i from the path to the DAC and the comparator
+Cwwake wake_b gnd 20f               $ wire load: wake_b from the path to the DAC
+Cwpd pd gnd 30f                     $ wire load: PD from its pin to the path
 
 * SAR controller, co-simulated; the bench defines the models sar_logic, logic_in, logic_out,
 * code_delay and strobe_delay

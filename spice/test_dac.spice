@@ -1,5 +1,5 @@
 * test-mode offset DAC
-.subckt test_dac vb_ref code0 code1 code2 code3 code4 code5 vdac vbn vcc vdd_dig gnd
+.subckt test_dac vb_ref code0 code1 code2 code3 code4 code5 vdac vbn wake_b vcc vdd_dig gnd
 
 * output and dump resistors from vb_ref
 * Every bit's current flows in one of the two, so vb_ref carries a constant 630 uA at any code.
@@ -19,6 +19,7 @@ XMk2 stack stack gnd gnd sg13_hv_nmos w=2.5u l=1u ng=1    $ the IREF diode's den
 * feed the bit currents back into vb_ref
 * vb_ref sits only 0.11 to 0.27 V below VCC, so the feed is a PMOS mirror in weak inversion.
 XMfd feed feed vcc vcc sg13_hv_pmos w=160u l=2u ng=16     $ diode at 0.6 uA/um, weak inversion
+XMfw feed wake_b gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1   $ wake: feed rises from ground with the rail, which starts the loop
 XMfs vb_ref feed vcc vcc sg13_hv_pmos w=1058u l=2u ng=126 $ 660 uA: the six bit currents and the half LSB with a little over, which the diode takes
 
 * place the codes half an LSB high

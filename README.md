@@ -42,6 +42,7 @@ reads the replica's sense nodes, and the SAR logic (`rtl/sar_controller.sv`) ste
 | GND | ground | substrate too |
 | IREF | analog in | 100 uA at 27 C from the chip's V/R reference (1.2 V across a 12 kOhm rppd); it is the gate line of every NMOS current source |
 | TEST, RST_N, CLK | logic in | test mode, SAR reset, 200 MHz test clock |
+| PD | logic in | power-down, active high, asynchronous, VDD_DIG domain |
 | CODE[5:0], DONE | logic out | null code, search done |
 | ATEST | analog out | vos_n through 20 kOhm |
 
