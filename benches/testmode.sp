@@ -8,15 +8,16 @@ testmode bench: SAR search of the null code from power-up against the closed-loo
 Vclk clk 0 pulse(0 {vdd_dig} 1n 50p 50p 2.45n 5n)
 Vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd_dig})
 
-* VCC ramp at power-up
+* VCC ramp at power-up, PD low
 * VCC reaches 95% at 9.5 ns. The loop, the bias and the DAC's feed start from nothing.
 Vramp vcc_ip vcc pwl(0 {-vdd} 10n 0)
+Vpd pd 0 0
 
 * TEST rises as early as the datasheet allows, 0.1 ns after the clock edge at 141.025 ns
 Vtest test 0 pwl(0 0 141.125n 0 141.175n {vdd_dig})
 
 * device under test
-Xdut in_p in_n out_p out_n iref test rst_n clk code0 code1 code2 code3 code4 code5 done atest
+Xdut in_p in_n out_p out_n iref test rst_n clk pd code0 code1 code2 code3 code4 code5 done atest
 + vcc_ip vdd_dig 0 sonde_doubler
 
 * SAR logic and its bridges; an unknown logic level reads as 0 V until reset acts
