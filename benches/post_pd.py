@@ -13,7 +13,7 @@ HBT_NETS = ["col_p", "col_n", "vb_gm", "ea", "eb",
             "egp1", "egp2", "egp3", "egp4", "egn1", "egn2", "egn3", "egn4",
             "ca", "cb", "er", "ep", "en", "n1", "eg", "fc"]
 ENTRY_VECTORS = ["pd", "out_p", "out_n", "vos_n", "vb_ref", "vcc_i", "i_vcc"] + HBT_NETS
-WAKE_VECTORS = ["pd", "sense_a", "sense_b", "vos_n", "vb_ref", "vcc_i", "vbn", "hold",
+WAKE_VECTORS = ["pd", "sense_a", "sense_b", "vos_n", "vb_ref", "vcc_i", "vbn", "hold_b",
                 "vbp", "vbr", "stage1", "feed", "vbd", "i_vcc"] + HBT_NETS
 
 # PD current is read 100 ns after PD rises, over one measuring window
@@ -99,8 +99,8 @@ def wake(run):
             postlib.emit(f"{name}_settled_ns", settle_time(t, wave[name], t_wake) * 1e9)
         except measure.MeasureError as error:
             print(f"post_pd: {name}: {error}")
-    hold = wave["hold"]
-    postlib.emit("hold_ns", (measure.crossing_time(t, hold, float(np.max(hold)) / 2, "fall", t_wake) - t_wake) * 1e9)
+    hold_b = wave["hold_b"]
+    postlib.emit("hold_ns", (measure.crossing_time(t, hold_b, float(np.max(hold_b)) / 2, "rise", t_wake) - t_wake) * 1e9)
 
     postlib.emit("wake_ns", wake_time(wave, sense_ref) * 1e9)
     worst, vce = vce_peak(wave, t[0])

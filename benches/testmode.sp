@@ -13,8 +13,9 @@ Vrst rst_n 0 pwl(0 0 2n 0 2.05n {vdd_dig})
 Vramp vcc_ip vcc pwl(0 {-vdd} 10n 0)
 Vpd pd 0 0
 
-* TEST rises as early as the datasheet allows, 0.1 ns after the clock edge at 141.025 ns
-Vtest test 0 pwl(0 0 141.125n 0 141.175n {vdd_dig})
+* TEST rises as early as the datasheet allows, 125 ns after VCC reaches 95%, 0.1 ns after the
+* clock edge at 136.025 ns
+Vtest test 0 pwl(0 0 136.125n 0 136.175n {vdd_dig})
 
 * device under test
 Xdut in_p in_n out_p out_n iref test rst_n clk pd code0 code1 code2 code3 code4 code5 done atest
@@ -36,7 +37,7 @@ save v(test) v(done) v(atest) v(code0) v(code1) v(code2) v(code3) v(code4) v(cod
 
 * Cap the step at 1.5 ps: the 12 GHz drive holds the accepted step near 1.4 ps anyway, and a
 * 3 ps cap had a third of the steps rejected, which cost 15% more Newton iterations.
-tran 1.5p 222n 0 1.5p
+tran 1.5p 217n 0 1.5p
 wrdata testmode.txt v(test) v(done) v(atest) v(xdut.sense_a) v(xdut.sense_b) v(xdut.vos_n) v(xdut.vb_ref)
 + v(xdut.vdac) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 echo "testmode: transient written"

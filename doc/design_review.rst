@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the
 plan, and a second set of cases was raised later by reading the plan again. The first cut was then
-reviewed once more (DR10 to DR17), each case run on a schematic copy of the design. The table keeps each
-finding, its severity, what was done, and the bench or test in ``signoff/doubler.toml`` that
-covers it. Every bench named here runs in CI.
+reviewed once more (DR10 to DR17), each case run on a schematic copy of the design, and the
+signed-off design once again (DR18 to DR23), with cases run on copies of it. The plan of the
+power-down mode was reviewed before it was built (DR24 to DR28). The table keeps each finding,
+its severity, what was done, and the bench or test in ``signoff/doubler.toml`` that covers it.
+Every bench named here runs in CI unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +167,88 @@ covers it. Every bench named here runs in CI.
      - The longest benches are listed first in ``signoff/doubler.toml``, and testmode starts
        closer to lock so TEST rises earlier.
      - The README's table of CPU minutes from the full run.
+   * - DR18
+     - Lock at +3 dBm was judged only with a 12 GHz input. With 10 GHz at slow_hot it took 59.7 ns,
+       and three mismatch samples 60.2 to 61.5 ns, over the 60 ns row.
+     - high
+     - The error amplifier's tail rose from 40 to 100 uA with 2.6 kOhm of degeneration a side,
+       3 pF and 0.8 kOhm of compensation and a 400 uA output stage, so the loop settles about 22%
+       faster at slow_hot. 10 GHz is the slowest input at every corner, and lock_hi now runs there.
+       The three inputs at every corner and three mismatch samples at the worst are in the design
+       notes.
+     - ``lock_hi`` at 10 GHz (row ``lock_high_drive``); ``loopgain`` (row
+       ``loop_pm_transistor``, fast_cold the least).
+   * - DR19
+     - The tank nodes carried no estimate of the route to the coil and followers or of the coil's
+       own capacitance. With 10 fF a side the 28 GHz output at slow_hot fell to -3.11 dBm.
+     - high
+     - Estimated wire loads on every node that will be wired and is not drawn: the tank nodes
+       (5 fF of route and 6 fF of coil a side), the follower emitters and outputs, vb_ref, vb_gm,
+       vbn and the sense nodes. The coil was retuned to 0.21 nH a half and the load to 290 ohm,
+       which centre the tank near 26 GHz at tt.
+     - ``flatness`` at every corner (rows ``pout_20ghz`` and ``pout_28ghz``, at least -3 dBm);
+       ``tank`` (row ``tank_q``).
+   * - DR20
+     - testmode judged the code against a closed-loop offset that was still drifting about
+       1 mV/ns at slow_cold, so about 1 LSB was still to come.
+     - medium
+     - The bench prints the offset still to come as TEST rises, extrapolated from three
+       ripple-free means 5 ns apart, and raises TEST late enough for it to stay under 0.2 LSB.
+     - ``testmode`` (row ``testmode_to_come``).
+   * - DR21
+     - The input adc_bridge of the co-simulated benches added ngspice's default 1 ns to CLK,
+       TEST, RST_N and CMP.
+     - low
+     - Every bridge and delay model gives its delays explicitly, 1 ps at the inputs.
+     - ``sar_phase`` at both TEST phases; ``testmode``; ``doubler``.
+   * - DR22
+     - The test DAC's feed had no start-up path and started up to 294 ns after power-up, so an
+       early search returned a wrong code.
+     - high
+     - A kick transistor pulls the feed's gate line down until the bit sources' gate line rises,
+       and the cascode bias runs at 100 uA, so vb_ref settles within 90 ns of the VCC ramp at
+       slow_cold. testmode now starts from a VCC ramp and raises TEST at the time that the
+       datasheet gives.
+     - ``testmode`` from power-up at every corner (rows ``test_code``, ``test_time``,
+       ``testmode_to_come``).
+   * - DR23
+     - After DONE the follower still lagged the DAC by 23.5 mV at tt with a time constant of 25 to
+       30 ns, while the datasheet read ATEST with no wait.
+     - medium
+     - The datasheet's procedure waits 100 ns after DONE. The atest bench starts each test-mode
+       code 40 mV away and reads ATEST 100 ns after the step, and testmode prints the lag at DONE.
+     - ``atest`` (row ``atest_agreement``); ``testmode`` (row ``follower_lag_at_done``, at most
+       40 mV).
+   * - DR24
+     - With the bias gone, parked loop nodes leave a window of about 55 mV in which both the quad
+       and the gm pair stay under 1.6 V of VCE.
+     - high
+     - A 10 mm PMOS header feeds vcc_i to every VCC branch and falls to ground in power-down, with
+       every HBT node. Its drop is 22 to 34 mV at full current.
+     - ``pd_entry`` (row ``pd_vce``) and ``pd_wake`` (row ``pd_vce_wake``) at 2.625 V and +3 dBm.
+   * - DR25
+     - A grounded vbn left the amplifier's output stage and the PMOS gate lines holding charge.
+     - high
+     - The header takes every PMOS source to ground. vbn is pulled down once vcc_i has fallen,
+       and the PMOS gate lines (vbp, vbr, the DAC's feed) are held at ground until the header turns
+       on, so that their sources start on.
+     - ``pd_entry`` (row ``pd_current``, 100 ns after PD rises).
+   * - DR26
+     - The bias returns in order and vos_n, slewing, starts 0.4 to 0.6 V below vb_ref.
+     - high
+     - vos_n is shorted to vb_ref through power-down and for about 40 ns after the header turns
+       on, with the amplifier's first stage balanced.
+     - ``pd_wake`` at 0 and +3 dBm (row ``pd_wake``).
+   * - DR27
+     - PD falling with TEST high released the SAR on an analog side still starting.
+     - medium
+     - PD resets the SAR, and its release passes a synchroniser and a counted wake of 40 CLK
+       cycles before a search can start. The DAC's feed has a start-up path (DR22).
+     - ``sar_bench`` (PD at every step of a search, TEST during PD and the wake); the whole
+       circuit with PD during a search is a record outside CI (design notes).
+   * - DR28
+     - A switch in the followers' collector feed does not stop them, since their bases stay fed
+       through the tank.
+     - medium
+     - The header takes the tank feed and the followers' collector feed down with the rest.
+     - ``pd_entry`` (row ``pd_current``).

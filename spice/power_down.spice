@@ -50,8 +50,7 @@ XRb sleep hold_delay gnd rppd w=0.5u l=29u                      $ 15 kOhm
 XCb hold_delay gnd cap_cmim w=26u l=26u                         $ 1 pF: about 40 ns after the header starts, with the gate ramp
 XMd1 hold_b hold_delay vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 XMd2 hold_b hold_delay gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
-XMd3 hold hold_b vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1         $ hold is high in power-down and until the delay ends
-XMd4 hold hold_b gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 XMsp vos_n hold_b vb_ref vcc sg13_hv_pmos w=10u l=0.45u ng=2    $ carries the level near vb_ref; wider ones lost the operating point at slow_hot
-XMsn vos_n hold vb_ref gnd sg13_hv_nmos w=10u l=0.45u ng=2      $ carries it while the rail is still low
+* In power-down both nodes sit at ground, so the short needs no NMOS half, and one lost the
+* operating point of lock_hi at slow_hot.
 .ends power_down
