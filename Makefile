@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 VVP    := build/rtl/sar_controller.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout layout-png sim logic flow logic-delays test pytest signoff readme mismatch30 crossings model startup plots datasheet clean
+.PHONY: all venv rtl layout layout-png sim logic flow logic-delays test pytest signoff readme mismatch30 crossings model startup pd-search plots datasheet clean
 
 all: venv rtl layout
 
@@ -97,6 +97,12 @@ STARTUP_CORNERS := tt,slow_cold,slow_hot,fast_cold
 startup: all
 	signoff sim signoff/startup/startup.toml startup --corner $(STARTUP_CORNERS) --at drive=1,0 --at rail=1,0 \
 		-j $(SIM_JOBS) --out build/startup; status=$$?; $(STAMP) build/startup/commit; exit $$status
+
+# PD pulsed during a search with TEST high, the counted wake and the search after it, outside CI
+# Runs one whole-circuit transient of 380 ns at tt, about 60 CPU minutes.
+pd-search: all
+	signoff sim signoff/records/pd_search.toml pd_search --corner tt --out build/pd_search; \
+		status=$$?; $(STAMP) build/pd_search/commit; exit $$status
 
 # datasheet plots from the last full run and the start-up run
 # The output-against-drive plot takes the model's sweep; NO_MODEL=1 draws it without.

@@ -35,10 +35,12 @@ Rstart start 0 1meg
 * a .ic would. A .ic cannot be lifted for the open-loop runs, and there the operating point with
 * it failed with a singular matrix at one code (tt, +3 dBm); they set hold_level to 0 and start from
 * the plain operating point in test mode, where the follower has settled.
+* The holds conduct 10 mS: at 1 S the closed-loop operating point failed at every corner once the
+* power-down block was in the path, and 10 mS still places vos_n within about 5 mV.
 .param hold_level=0
 Vhold hold 0 pwl(0 {hold_level} 1p 0)
-Bstart 0 vos_n i = v(hold) * ({vos_init} - v(vos_n))
-Bstage 0 xdp.xamp.stage1 i = v(hold) * ({stage_init} - v(xdp.xamp.stage1))
+Bstart 0 vos_n i = 0.01 * v(hold) * ({vos_init} - v(vos_n))
+Bstage 0 xdp.xamp.stage1 i = 0.01 * v(hold) * ({stage_init} - v(xdp.xamp.stage1))
 
 .control
 set num_threads=1

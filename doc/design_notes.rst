@@ -458,6 +458,30 @@ Header leaking 100 ns after entry
    100 ns after PD rose and the 10 mm header leaked 17 uA (tt). A PMOS now pulls the gate to VCC
    directly when PD rises, and the resistor sets only the turn-on.
 
+Collectors ahead of the bases, slower rail
+   Two more attempts were made on the merged design, with the DAC's start-up kick and the faster
+   error amplifier in place (tt, 2.625 V, +3 dBm). With 10 kOhm behind the header's gate, vcc_i
+   rose over about 60 ns and the largest VCE fell to 1.567 V (quad), but the offset short, whose
+   delay runs from the same gate node, was still on 150 ns after PD fell, so the wake could not
+   meet 200 ns. With 5 kOhm, and the DAC's feed left to its own kick, the largest VCE was
+   1.745 V (quad, 72 ns after PD fell) and the loop was 72 mV of sense error out of lock at
+   150 ns. The 2 kOhm resistor and the feed's pull-down were kept, which lock 110 ns after PD
+   falls at tt with 1.985 V of VCE on the wake. In that run, 13 ns after the rail started, vcc_i
+   was 2.37 V but n1 only 0.81 V: 7.3 mA flowed in the 214 ohm of D, where 5.5 mA is designed,
+   because vbn sat 60 mV high, kicked up through the sinks' drain capacitance as their drains rose
+   with the rail. vb_ref, one V_BE above n1, then lagged vcc_i by 1.2 V. A fix needs vbn held at
+   its level while the rail rises (a larger decoupling capacitor, or the sinks released only
+   after the rail), or the gm pair and the replica tail held off until vb_ref has risen; the row
+   pd_vce_wake stays pending.
+
+Operating point lost through the offset short's NMOS
+   With the power-down block in the path, lock_hi's operating point (test mode, +3 dBm) failed at
+   slow_hot, and flatness's transient operating point at slow_cold, after gmin and source
+   stepping (singular matrix in the replica's choke chain). Removing the NMOS half of the
+   vos_n-to-vb_ref short restored lock_hi, and a 1 TOhm rshunt on every node restored flatness.
+   The NMOS half was only needed while the rail is low, where vos_n and vb_ref both sit at ground
+   anyway. The rshunt draws under a nanoampere in all.
+
 DAC feed late on the wake
    The DAC's feed is self-biased. Pulled to ground while the header is off and released with the
    rail, it still had not settled 145 ns after PD fell (tt, feed 1.66 V and falling, vbd 0.35 V
@@ -564,6 +588,24 @@ Start-up runs over the CPU budget
    With the zero start and both rail starts in one transient, the fast_cold run with drive took
    14.8 CPU minutes. Each run now holds the zero start and one rail start, 10.0 minutes at
    fast_cold with drive, with the same figures to every printed digit at tt and fast_cold.
+
+testmode judged against an unsettled offset
+   The closed-loop offset was taken as TEST rose while vos_n still drifted about 1 mV/ns at
+   slow_cold, so about 1 LSB of it was still to come. The bench now prints the part still to
+   come, extrapolated from the last two steps of three ripple-free means 5 ns apart (at most
+   0.2 LSB, row testmode_to_come). It also starts from a VCC ramp, so it shows the start of the
+   bias, the DAC's feed and the loop as well. A doubler path with the DAC and comparator, ramped
+   from 0 V in 10 ns with PD low, settled within 0.5 mV of its final offset 130 to 140 ns after
+   the ramp began at every corner, so TEST rises 125 ns after VCC reaches 95%. The run is 217 ns
+   long, about twice the old near-lock start.
+
+Test-mode ATEST read at once after DONE
+   The follower settles with a time constant of about 25 ns (tt), and at DONE it still lags the
+   last steps of the search. The atest bench now starts each test-mode code from the settled
+   level four codes away (40 mV), reads ATEST 100 ns after the step, and takes the normal-mode
+   reading at the same time after the drive starts. At tt the reading was 0.8 mV from its final
+   level 90 ns after the step and the agreement 0.22 LSB. The run takes about 15 CPU minutes,
+   three transients of 101 ns.
 
 Records outside CI
 ------------------

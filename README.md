@@ -14,6 +14,9 @@ amplifier drives vos_n until the two sense nodes agree. In test mode the loop op
 successive-approximation search finds the offset code at which the replica conducts 25% of the
 period: a 6-bit DAC sets the replica's offset in 10 mV steps below vb_ref, a latched comparator
 reads the replica's sense nodes, and the SAR logic (`rtl/sar_controller.sv`) steps the code.
+PD turns off a PMOS header that feeds every VCC branch (`spice/power_down.spice`); on its fall the
+header returns after IREF has charged the sink gate line, vos_n is held at vb_ref until the bias
+has settled, and the SAR logic counts a wake before it may search.
 
 ```
             +-------------------------- doubler_path --------------------------------+
@@ -25,10 +28,11 @@ reads the replica's sense nodes, and the SAR logic (`rtl/sar_controller.sv`) ste
             |        |         |          duty_replica, error_amp, mode_switch       |
             |        +---------+--------- replica pair, 3:1 sense, RC filter  --+----+--> ATEST
             |   bias: IREF -> vb_ref, vb_gm, sink gates                         |    |
+            |   power_down: PD -> header (VCC -> vcc_i), vbn pull-down, hold    |    |
             +-------------------------------------------------------------------+----+
               test_dac (6-bit current steering)        <-- CODE[5:0] --+        |
               test_comparator (preamp + latch) --------- CMP ---------> sar_controller.sv
-                                                          <-- STROBE --  (CLK 200 MHz, TEST, RST_N)
+                                                          <-- STROBE --  (CLK 200 MHz, TEST, RST_N, PD)
 ```
 
 ## Ports
@@ -66,8 +70,8 @@ Both build a Python environment under `build/venv` (numpy, scipy, matplotlib, py
 `make test`. `signoff/doubler.toml` judges the whole circuit with the drawn core extracted, and
 `signoff/core.toml` judges the core alone: DRC, LVS, extraction and its own output row.
 
-Five longer records run outside CI. The last results of the crossings, the mismatch run and the
-start-up run are kept in `doc/design_notes.rst` and the datasheet:
+Six longer records run outside CI. The last results of the crossings, the mismatch run, the
+start-up run and the power-down search are kept in `doc/design_notes.rst` and the datasheet:
 
 ```
 make crossings   # each block's shortest bench at the crossed corners, about 10 minutes on 8 cores
@@ -75,6 +79,7 @@ make mismatch30  # rejection over 30 mismatch samples of another draw, about 12 
 make startup     # start-up with vos_n released from either rail, drive on and off, about 70 CPU minutes
 make layout-png  # the layout picture doc/layout.png
 make model       # the model's records at typical, CSV and PNG in build/model, about 3.5 CPU minutes
+make pd-search   # PD pulsed during a search with TEST high, then the counted wake, about 60 CPU minutes
 ```
 
 The SAR controller has its own checks, which `signoff run` makes as the benches sar_bench,
@@ -138,6 +143,17 @@ and its outputs reach the DAC and the comparator through the kit's standard cell
 placed on them (`sg13g2_buf_1`, and `sg13g2_buf_8` on STROBE), simulated as transistors on
 VDD_DIG. The bridges between the two take the delays of the routed logic up to those cells
 (`spice/sar_logic_delays.inc`, from `make logic-delays`), the slow Liberty's at both slow corners.
+Every bridge gives its delays explicitly, 1 ps at the inputs. The testmode bench starts from a
+10 ns VCC ramp and raises TEST 125 ns after VCC reaches 95%, the earliest that the datasheet
+allows, so it also shows the start of the bias, the DAC's feed and the loop. It judges the code
+against the closed-loop offset as TEST rises, and prints the part of that offset still to come
+(`vos_to_come_lsb`) and the follower's lag at DONE. The atest bench reads the test-mode ATEST
+100 ns after a 40 mV step, the wait that the datasheet gives after DONE.
+
+The power-down benches run the doubler path with the DAC and comparator: `pd_entry` raises PD on
+a locked loop and reads the VCC current 100 ns later, the output in power-down and the largest VCE
+from PD rising; `pd_wake` starts from an operating point in power-down and reads the time from PD
+falling to lock and the largest VCE through the wake.
 
 The rejection rows assume a balanced input: IN_N within 5 degrees of anti-phase with IN_P, at equal
 amplitude. The tailless gm pair passes common-mode current at the fundamental, which the quad's
