@@ -23,7 +23,7 @@ Vpd pd 0 pwl(0 0 55n 0 55.05n {vdd_dig} 85n {vdd_dig} 85.05n 0)
 .param quad_ratio=0.54
 .param vos_start={sqrt(2)*quad_ratio*vin_src/2}
 Vhold hold 0 pwl(0 1 1p 0)
-Bstart 0 xdut.vos_n i = v(hold) * (v(xdut.vb_ref) - {vos_start} - v(xdut.vos_n))
+Bstart 0 xdut.vos_n i = 0.01 * v(hold) * (v(xdut.vb_ref) - {vos_start} - v(xdut.vos_n))
 .ic v(xdut.xpath.xamp.stage1)={vdd-0.78} v(xdut.xpath.xamp.zero)={vdd-0.78}
 
 * device under test
