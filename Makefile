@@ -116,8 +116,10 @@ readme: venv
 	$(PYTHON) doc/results_table.py README.md build/signoff/doubler build/signoff/core
 
 # datasheet tables and plots from the last full run and the start-up run
+# STARTUP=- keeps the start-up table that the datasheet holds.
+STARTUP ?= build/startup
 datasheet: venv plots
-	$(PYTHON) doc/datasheet_table.py doc/datasheet.rst signoff/doubler.toml build/signoff/doubler build/startup
+	$(PYTHON) doc/datasheet_table.py doc/datasheet.rst signoff/doubler.toml build/signoff/doubler $(STARTUP)
 
 clean:
 	rm -rf build

@@ -18,10 +18,11 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 
 # rows of the datasheet, in its order
 ROWS = [
-    "doubles", "pout", "flatness", "rejection_corners", "rejection", "rejection_skewed_input",
-    "power", "lock", "lock_high_drive", "vce", "tank_q", "cg_loss", "loop_pm",
-    "loop_pm_transistor", "model_agreement", "test_code", "test_time", "atest_agreement",
-    "offsets_code_error",
+    "doubles", "pout", "flatness", "pout_20ghz", "pout_28ghz", "rejection_corners", "rejection",
+    "rejection_skewed_input", "power", "lock", "lock_high_drive", "vce", "abs_max_vce", "tank_q",
+    "cg_loss", "loop_pm", "loop_pm_transistor", "model_agreement", "test_code", "test_time",
+    "testmode_to_come", "follower_lag_at_done", "atest_agreement", "offsets_code_error",
+    "pd_current", "pd_isolation", "pd_wake", "pd_vce", "pd_vce_wake",
 ]
 
 
@@ -188,6 +189,10 @@ def main(datasheet, config, run_dir, startup_dir):
              f"(run folder {run_dir}). A dash marks a row that the specification judges at fewer "
              "corners.", ""]
     text = replace_between(text, BEGIN, END, lines + list_table(header, body), datasheet)
+    if str(startup_dir) == "-":
+        datasheet.write_text(text)
+        print(f"datasheet_table: wrote {len(body)} rows from {run_dir}; the start-up table is kept")
+        return
     header, rows = startup_table(startup_dir)
     lines = [f"Time from the release until the loop holds lock, from `make startup` at commit "
              f"{stamp(startup_dir)} (run folder {startup_dir}, extracted core with the other blocks "
@@ -201,5 +206,5 @@ def main(datasheet, config, run_dir, startup_dir):
 
 if __name__ == "__main__":
     if len(sys.argv) != 5:
-        raise SystemExit("usage: datasheet_table.py DATASHEET CONFIG RUN_DIR STARTUP_DIR")
+        raise SystemExit("usage: datasheet_table.py DATASHEET CONFIG RUN_DIR STARTUP_DIR|-")
     main(*sys.argv[1:])

@@ -103,3 +103,36 @@ def test_a_failed_startup_run_fails(tmp_path):
     write_startup(tmp_path, "tt", 1, 1, "lock_zero_ns = 30.7\nstartup: FAILED, never locked\n")
     with pytest.raises(SystemExit):
         datasheet_table.startup_table(tmp_path)
+
+
+def write_run(tmp_path):
+    """A configuration with every row of the table, and a run folder with one value each."""
+    config = tmp_path / "signoff" / "design.toml"
+    config.parent.mkdir()
+    config.write_text("".join(f'[[spec]]\nname = "{name}"\nfigure = "rf.{name}"\nmin = 0\n\n'
+                              for name in datasheet_table.ROWS))
+    run = tmp_path / "run"
+    (run / "spec" / "rf" / "tt").mkdir(parents=True)
+    (run / "spec" / "rf" / "tt" / "cells.spice").write_text("* schematic\n")
+    (run / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n" + "".join(f"{name},tt,1.5,,schematic\n" for name in datasheet_table.ROWS))
+    (run / "commit").write_text("abc1234\n")
+    datasheet = tmp_path / "datasheet.rst"
+    datasheet.write_text("\n".join(["Head", datasheet_table.BEGIN, "old table", datasheet_table.END, "Middle",
+                                    datasheet_table.STARTUP_BEGIN, "old start-up table", datasheet_table.STARTUP_END,
+                                    "Tail", ""]))
+    return datasheet, config, run
+
+
+def test_a_dash_keeps_the_startup_table(tmp_path):
+    datasheet, config, run = write_run(tmp_path)
+    datasheet_table.main(datasheet, config, run, "-")
+    text = datasheet.read_text()
+    assert "old table" not in text and "at commit abc1234" in text
+    assert "old start-up table" in text
+
+
+def test_a_missing_startup_folder_still_fails(tmp_path):
+    datasheet, config, run = write_run(tmp_path)
+    with pytest.raises(SystemExit):
+        datasheet_table.main(datasheet, config, run, tmp_path / "nowhere")
