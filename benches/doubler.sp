@@ -22,7 +22,9 @@ Xdut in_p in_n out_p out_n iref test rst_n clk pd code0 code1 code2 code3 code4 
 
 * SAR logic and its bridges; an unknown logic level reads as 0 V until reset acts
 * Every bridge carries its delays explicitly: left out, the adc_bridge adds 1 ns to CLK, TEST, RST_N and CMP.
-.model logic_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2} rise_delay=1p fall_delay=1p
+* 10 ps, not 1 ps: with 1 ps, CMP hovering at the threshold while VCC ramps sent events back and forth
+* so fast that the transient stalled at 14 ps.
+.model logic_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd_dig} out_undef=0 t_rise=50p t_fall=50p
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_controller.vvp"] delay=1p
 

@@ -27,7 +27,7 @@ Ad0 c0_s c0_d code_delay
 Ads strobe_s strobe_d strobe_delay
 Add done_s done_d code_delay
 Aout [c5_d c4_d c3_d c2_d c1_d c0_d strobe_d done_d] [c5 c4 c3 c2 c1 c0 strobe done] logic_out
-.model logic_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2} rise_delay=1p fall_delay=1p
+.model logic_in adc_bridge in_low={vdd_dig/2} in_high={vdd_dig/2} rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd_dig} t_rise=50p t_fall=50p
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_controller.vvp"] delay=1p
 
