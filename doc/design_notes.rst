@@ -326,8 +326,8 @@ Input bridges delayed the SAR phase bench by 1 ns
    The sar_phase deck's input adc_bridge had no rise_delay or fall_delay, so ngspice's 1 ns
    default delayed CLK, TEST, RST_N and CMP alike. With 1 ps given and the routed delays of the
    controller with PD, the search takes 75.59 ns with TEST 0.1 ns after a clock edge and 70.79 ns
-   with TEST 0.1 ns before one (tt), against 76.56 and 71.76 ns before. The doubler and testmode
-   decks still use the default.
+   with TEST 0.1 ns before one (tt), against 76.56 and 71.76 ns before. The bridges were later
+   set to 10 ps in every co-simulated deck (see the stalled whole-circuit transients).
 
 Logic bench hung after a wake
    A wait computed as the end of the wake minus the present time went negative once TEST rose
@@ -588,6 +588,13 @@ Start-up runs over the CPU budget
    With the zero start and both rail starts in one transient, the fast_cold run with drive took
    14.8 CPU minutes. Each run now holds the zero start and one rail start, 10.0 minutes at
    fast_cold with drive, with the same figures to every printed digit at tt and fast_cold.
+
+Whole-circuit transients stalled at 14 ps
+   With the input bridges of the co-simulated SAR at 1 ps, the testmode run from power-up and
+   the power-down search record stopped advancing at 14 ps of simulated time at every corner: CMP
+   hovered at the bridge's threshold while VCC was low, and each crossing came back as an event
+   within a picosecond. At 10 ps, or with a threshold band, the same decks ran on. The bridges
+   are now 10 ps, still nothing next to the 1 ns default they replace.
 
 testmode judged against an unsettled offset
    The closed-loop offset was taken as TEST rose while vos_n still drifted about 1 mV/ns at

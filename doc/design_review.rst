@@ -199,7 +199,8 @@ Every bench named here runs in CI unless the entry says otherwise.
      - The input adc_bridge of the co-simulated benches added ngspice's default 1 ns to CLK,
        TEST, RST_N and CMP.
      - low
-     - Every bridge and delay model gives its delays explicitly, 1 ps at the inputs.
+     - Every bridge and delay model gives its delays explicitly, 10 ps at the inputs (1 ps
+       stalled the whole-circuit runs, design notes).
      - ``sar_phase`` at both TEST phases; ``testmode``; ``doubler``.
    * - DR22
      - The test DAC's feed had no start-up path and started up to 294 ns after power-up, so an

@@ -143,7 +143,7 @@ and its outputs reach the DAC and the comparator through the kit's standard cell
 placed on them (`sg13g2_buf_1`, and `sg13g2_buf_8` on STROBE), simulated as transistors on
 VDD_DIG. The bridges between the two take the delays of the routed logic up to those cells
 (`spice/sar_logic_delays.inc`, from `make logic-delays`), the slow Liberty's at both slow corners.
-Every bridge gives its delays explicitly, 1 ps at the inputs. The testmode bench starts from a
+Every bridge gives its delays explicitly, 10 ps at the inputs. The testmode bench starts from a
 10 ns VCC ramp and raises TEST 125 ns after VCC reaches 95%, the earliest that the datasheet
 allows, so it also shows the start of the bias, the DAC's feed and the loop. It judges the code
 against the closed-loop offset as TEST rises, and prints the part of that offset still to come
