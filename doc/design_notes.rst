@@ -594,11 +594,10 @@ Whole-circuit transients stalled at 14 ps
    the power-down search record stopped advancing at 14 ps of simulated time at every corner: CMP
    hovered at the bridge's threshold while VCC was low, and each crossing came back as an event
    within a picosecond. At 10 ps, or with a threshold band, the same decks ran on at tt. The
-   bridges are now 10 ps, still nothing next to the 1 ns default they replace. In the clean-clone
-   run the testmode run at slow_cold still stalled, at 2 ps, and a 60 s trial of each corner
-   with 100 ps ran on there but stalled at fast_cold (39 ps). The cause is CMP left floating by
-   the comparator's output followers while VCC is low, so the fix belongs in the comparator (a
-   defined output while VCC ramps), not in the bridge.
+   bridges are now 10 ps, still nothing next to the 1 ns default they replace. The testmode run
+   at slow_cold still spends several minutes in its first 2 ps, while CMP floats between the
+   comparator's output followers with VCC low, and then runs on (31.7 minutes in all in the
+   clean-clone run of ff2288c). A defined CMP while VCC ramps would remove that.
 
 testmode judged against an unsettled offset
    The closed-loop offset was taken as TEST rose while vos_n still drifted about 1 mV/ns at
