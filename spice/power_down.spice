@@ -11,7 +11,6 @@ XMl2 shift pd_b gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2
 XMl3 shift_b shift vcc vcc sg13_hv_pmos w=1u l=1u ng=1          $ weak cross-coupled loads, no static current
 XMl4 shift shift_b vcc vcc sg13_hv_pmos w=1u l=1u ng=1
 
-
 * delay the header until IREF has charged vbn
 * Every delay node sits at ground while the IP runs and is charged to VCC in power-down, so the
 * operating point's gmin steps cannot tip the header off.
@@ -22,15 +21,14 @@ XRa asleep rail_delay gnd rppd w=0.5u l=67u                     $ 35 kOhm
 XCa rail_delay gnd cap_cmim w=26u l=26u                         $ 1 pF: 30 ns with XRa to the inverter threshold, when vbn is at 95%
 
 * drive the header gate
+* The rail must rise slowly enough for every bias line to follow it. Turned on in 3 ns, vcc_i
+* lifted the collectors ahead of vb_ref and the replica reached 2.1 V of VCE at tt.
 XMg1 rail_b rail_delay vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 XMg2 rail_b rail_delay gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 XMg3 wake_b rail_b vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8       $ 10 times the stage before
 XMg4 wake_b rail_b gnd gnd sg13_hv_nmos w=20u l=0.45u ng=4
 XRg wake_b sleep gnd rppd w=1u l=7.4u                           $ 2 kOhm: with the header's 20 pF, vcc_i rises over about 15 ns
 XMg5 sleep rail_b vcc vcc sg13_hv_pmos w=40u l=0.45u ng=8       $ turns the header off at once, so no leakage is left after 100 ns
-
-* The rail must rise slowly enough for every bias line to follow it. Turned on in 3 ns, vcc_i
-* lifted the collectors ahead of vb_ref and the replica reached 2.1 V of VCE at tt.
 
 * supply header
 XMh vcc_i sleep vcc vcc sg13_hv_pmos w=10000u l=0.45u ng=1000    $ 10 mm: 0.96 Ohm at slow_hot, 34 mV at 36 mA

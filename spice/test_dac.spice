@@ -28,7 +28,7 @@ XMsu feed kick gnd gnd sg13_hv_nmos w=2u l=1u ng=1        $ about 0.4 mA at full
 * feed the bit currents back into vb_ref
 * vb_ref sits only 0.11 to 0.27 V below VCC, so the feed is a PMOS mirror in weak inversion.
 XMfd feed feed vcc vcc sg13_hv_pmos w=160u l=2u ng=16     $ diode at 0.6 uA/um, weak inversion
-XMfw feed wake_b gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1   $ wake: feed rises from ground with the rail, which starts the loop
+XMfw feed wake_b gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1   $ wake: the feed's line held at ground until the header turns on, so the mirrors start on
 XMfs vb_ref feed vcc vcc sg13_hv_pmos w=1058u l=2u ng=126 $ 660 uA: the six bit currents and the half LSB with a little over, which the diode takes
 
 * place the codes half an LSB high
