@@ -599,6 +599,14 @@ Whole-circuit transients stalled at 14 ps
    comparator's output followers with VCC low, and then runs on (31.7 minutes in all in the
    clean-clone run of ff2288c). A defined CMP while VCC ramps would remove that.
 
+cg's closed-loop start lost with the power-down block
+   cg holds vos_n and the amplifier's first stage at their start values through the operating
+   point with behavioural sources of 1 S. With the power-down block in the path that operating
+   point failed after gmin and source stepping at every corner and drive (clean-clone run of
+   2b8e997); removing single power-down devices did not help, removing the whole block did. At
+   10 mS the holds place vos_n within about 5 mV and converge, and cg read at most 0.12 dB of
+   loss in the corners that finished in the run of ff2288c.
+
 testmode judged against an unsettled offset
    The closed-loop offset was taken as TEST rose while vos_n still drifted about 1 mV/ns at
    slow_cold, so about 1 LSB of it was still to come. The bench now prints the part still to
