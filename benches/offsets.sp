@@ -87,10 +87,13 @@ destroy all
 * comparator offset: bisect 4 mV either side of the preamp's balance
 * Each step is one strobe from the operating point, after a reset: an operating point taken from the
 * end of an earlier transient does not always converge here. The drive is taken down by 100 dB and
-* the loop closed, so the doubler path sits at its DC point.
+* the loop closed, so the doubler path sits at its DC point. The DAC level goes back to the first
+* operating point's: left at the plant gain's last level, 4 of 30 samples at tt lost this operating
+* point with the power-down block in the path.
 echo "offsets: comparator bisection"
 alterparam pin_dbm = -100
 alterparam test_level = 0
+alterparam vdac_level = 2
 let level = $diff_centre - 0.004
 set low = $&level
 let level = $diff_centre + 0.004

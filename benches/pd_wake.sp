@@ -42,7 +42,7 @@ save v(pd) v(sense_a) v(sense_b) v(vos_n) v(vb_ref) v(vcc_i) v(iref) v(xdp.hold_
 + v(xdp.xcore.egp1) v(xdp.xcore.egp2) v(xdp.xcore.egp3) v(xdp.xcore.egp4) v(xdp.xcore.egn1) v(xdp.xcore.egn2) v(xdp.xcore.egn3) v(xdp.xcore.egn4)
 + v(xdp.xreplica.ca) v(xdp.xreplica.cb) v(xdp.xreplica.er)
 + v(xdp.xbuffer.ep) v(xdp.xbuffer.en) v(xdp.xbias.n1) v(xdp.xbias.eg) v(xdp.xbuffer.fc)
-tran 2p 150n 0 2p
+tran 2p 200n 0 2p
 wrdata pd_wake.txt v(pd) v(sense_a) v(sense_b) v(vos_n) v(vb_ref) v(vcc_i) v(iref) v(xdp.hold_b)
 + v(xdp.xbias.vbp) v(xdp.xbias.vbr) v(xdp.xamp.stage1) v(xdac.feed) v(xdac.vbd) i(Vcc)
 + v(xdp.col_p) v(xdp.col_n) v(xdp.vb_gm) v(xdp.xcore.ea) v(xdp.xcore.eb)

@@ -489,6 +489,28 @@ DAC feed late on the wake
    which tracks vb_ref with a time constant near 16 ns, was 74 mV of sense error outside lock at
    148 ns. The DAC's own start-up path is needed before pd_wake can be judged.
 
+Wake past its record at the slow corners
+   In the first whole .ci/run of the design with the power-down block (commit 33d33ec), pd_wake
+   had not locked at the end of its 150 ns record at slow_cold with +3 dBm and at slow_hot with 0
+   and +3 dBm (16, 38 and 37 mV of sense error). The header's delay, 35 kOhm and 1 pF, reached the
+   inverter's threshold 53 ns after PD fell at slow_hot, against 38 ns at tt, and the offset short
+   held about 50 ns longer, so the loop started about 105 ns after PD fell; vb_ref then sagged by
+   140 mV as vos_n moved, and the loop came back from -87 mV of sense error. IREF has charged vbn
+   to 90% within about 20 ns at every corner, so the header's delay is now 20 kOhm, the hold's
+   10 kOhm, and the record 200 ns, so that a late lock can be told from a miss. The loop then
+   locked 140.8 ns (0 dBm) and 144.1 ns (+3 dBm) after PD fell at slow_hot, 131.1 and 135.3 ns at
+   slow_cold, and 89.4 ns at tt with 0 dBm (pd_wake runs by hand of the design committed with
+   this entry); the largest VCE on the wake at the corners' own supply is 2.00 to 2.19 V.
+
+Collectors ahead of the bases, slow rail with a rail-timed hold
+   A sixth attempt at pd_vce_wake, on the design above: 10 kOhm behind the header's gate, so
+   vcc_i rises over about 60 ns, and the hold timed from vcc_i passing half VCC (35 kOhm from
+   rail_low) rather than from the gate's ramp. At 2.625 V and +3 dBm the largest VCE was 1.541 V
+   at tt and 1.606 V at slow_cold (quad), but the hold ended 107 to 132 ns after PD fell, the wake
+   took 155 ns at tt, 161 ns at slow_cold, and at slow_hot with 0 dBm the loop was 39 mV out of
+   lock at the end of the 200 ns record (runs by hand; fast_cold did not finish). The wake row
+   binds first, so the 2 kOhm gate stays and pd_vce_wake stays pending.
+
 Model
 -----
 
@@ -624,6 +646,31 @@ Test-mode ATEST read at once after DONE
    reading at the same time after the drive starts. At tt the reading was 0.8 mV from its final
    level 90 ns after the step and the agreement 0.22 LSB. The run takes about 15 CPU minutes,
    three transients of 101 ns.
+
+Comparator bisection's operating point lost
+   In the first whole .ci/run of the design with the power-down block (commit 33d33ec), offsets
+   gave no figure in 4 of its 30 mismatch samples at tt: the operating point of the first
+   bisection step failed after gmin and source stepping (samples 7, 17, 25 and 26 in a rerun).
+   The bisection had left vdac at the plant-gain step's last level. Set back to the level of the
+   bench's first operating point, samples 7 and 17 gave figures (run by hand on the rerun's decks).
+
+atest over its time limit
+   In the same kind of run the atest bench, three transients of 101 ns, took about 10 minutes a
+   transient at slow_cold, slow_hot and fast_cold with 18 simulations sharing 8 cores, and the
+   30-minute limit stopped it in its third (my run of 33d33ec's design). Its limit is 60 minutes.
+   With it, the same design read an agreement of 0.14 LSB at tt, 0.11 at slow_cold, 0.25 at
+   slow_hot and 0.13 at fast_cold against the 2 LSB row (atest runs by hand, about 25 CPU
+   minutes a corner away from tt).
+
+Planted amplifier swap not judged at slow_hot
+   The planted fault swap_amp_inputs must fail pout. In the first whole .ci/run of 33d33ec the
+   faulted copy's rf run at slow_hot lost its operating point (an HBT's self-heating node went to
+   NaN; gmin stepping, source stepping and the transient's own operating point failed), so that
+   corner gave no pout and the fault was not judged. The unfaulted rf converges at every corner.
+   Five attempts on the faulted copy's operating point at slow_hot, run by hand: a .nodeset at
+   the bench's own start values, 200 gmin and source steps, KLU, noopiter, and gmin of 1e-10;
+   each failed the same way. The fault stays in as a listed miss in signoff/pending; its copy at
+   2.625 V and +3 dBm, slow_hot, did converge, unlocked, with pout at -5.04 dBm.
 
 Records outside CI
 ------------------
