@@ -490,17 +490,19 @@ DAC feed late on the wake
    148 ns. The DAC's own start-up path is needed before pd_wake can be judged.
 
 Wake past its record at the slow corners
-   In the first whole .ci/run of the design with the power-down block (commit 33d33ec), pd_wake
+   In the clean-clone run of ff2288c (the design of 33d33ec, the first whole .ci/run with the
+   power-down block), pd_wake
    had not locked at the end of its 150 ns record at slow_cold with +3 dBm and at slow_hot with 0
    and +3 dBm (16, 38 and 37 mV of sense error). The header's delay, 35 kOhm and 1 pF, reached the
    inverter's threshold 53 ns after PD fell at slow_hot, against 38 ns at tt, and the offset short
    held about 50 ns longer, so the loop started about 105 ns after PD fell; vb_ref then sagged by
    140 mV as vos_n moved, and the loop came back from -87 mV of sense error. IREF has charged vbn
-   to 90% within about 20 ns at every corner, so the header's delay is now 20 kOhm, the hold's
+   to 90% 20 to 29 ns after PD falls at every corner, so the header's delay is now 20 kOhm, the hold's
    10 kOhm, and the record 200 ns, so that a late lock can be told from a miss. The loop then
    locked 140.8 ns (0 dBm) and 144.1 ns (+3 dBm) after PD fell at slow_hot, 131.1 and 135.3 ns at
-   slow_cold, and 89.4 ns at tt with 0 dBm (pd_wake runs by hand of the design committed with
-   this entry); the largest VCE on the wake at the corners' own supply is 2.00 to 2.19 V.
+   slow_cold, 89.4 and 89.0 ns at tt, and 86.5 and 90.7 ns at fast_cold (pd_wake runs by hand of
+   the design of adbfbc0); the largest VCE on the wake at the corners' own supply is 2.00 to
+   2.20 V.
 
 Collectors ahead of the bases, slow rail with a rail-timed hold
    A sixth attempt at pd_vce_wake, on the design above: 10 kOhm behind the header's gate, so
@@ -546,6 +548,21 @@ Loop-gain fits
    and 1.07 kOhm at tt, against 2 pF and 1.1 kOhm drawn). Three real poles in the plant missed a
    3% lift near 30 MHz from the positive path through vb_ref, and the model's margin at fast_cold
    read 70.2 degrees against the Tian bench's 65.2. A pole-zero doublet brought it to 67.1.
+
+Lock record with the plant's doublet
+   ``make model`` on the design of adbfbc0 stopped at its lock record: no lock within 200 ns at
+   -10, -8 and -6 dBm. The lock simulation filtered the sense error through the fitted plant
+   poles only and dropped the fitted zeros, so the doublet that the loop-gain fit places at a
+   240 kHz zero and a 359 kHz pole became a lone pole. The zeros are now taken, each with the pole
+   of its rank (tests/test_model.py). The fit's doublet lifts the plant by 49% above 1 MHz, so a
+   third of the error is left to a 0.44 us tail, and the model still reads no lock within 200 ns
+   at -6, 0 and +3 dBm (800 ns at -6 dBm); without the doublet the same fit locks in 8.7, 18.5
+   and 28.1 ns (a run by hand of the model at tt on the model bench's folder of adbfbc0), near
+   the transistors' 25.8 ns at 0 dBm. The doublet was added for a 3% lift near 30 MHz at
+   fast_cold; its fit at tt has moved four decades down. The lock record stays failed until
+   the doublet's fit range is bounded; the records before it (conversion, band, rejection and the
+   drive sweep) are written, and a drive in the specification's range that does not lock fails
+   the command.
 
 Benches
 -------
@@ -648,19 +665,22 @@ Test-mode ATEST read at once after DONE
    three transients of 101 ns.
 
 Comparator bisection's operating point lost
-   In the first whole .ci/run of the design with the power-down block (commit 33d33ec), offsets
-   gave no figure in 4 of its 30 mismatch samples at tt: the operating point of the first
-   bisection step failed after gmin and source stepping (samples 7, 17, 25 and 26 in a rerun).
+   Run again after the first whole .ci/run of the design with the power-down block (commit
+   33d33ec), whose spec check failed, offsets gave no figure in 4 of its 30 mismatch samples at
+   tt (7, 17, 25 and 26): the operating point of the first bisection step failed after gmin and
+   source stepping.
    The bisection had left vdac at the plant-gain step's last level. Set back to the level of the
-   bench's first operating point, samples 7 and 17 gave figures (run by hand on the rerun's decks).
+   bench's first operating point, samples 7 and 17 gave figures (run by hand on the rerun's
+   decks), and then all 30 did: 3 sigma about the mean 0.55 LSB against the 1 LSB row (offsets
+   at tt on the design of adbfbc0).
 
 atest over its time limit
-   In the same kind of run the atest bench, three transients of 101 ns, took about 10 minutes a
+   In the runs after it the atest bench, three transients of 101 ns, took about 10 minutes a
    transient at slow_cold, slow_hot and fast_cold with 18 simulations sharing 8 cores, and the
    30-minute limit stopped it in its third (my run of 33d33ec's design). Its limit is 60 minutes.
-   With it, the same design read an agreement of 0.14 LSB at tt, 0.11 at slow_cold, 0.25 at
-   slow_hot and 0.13 at fast_cold against the 2 LSB row (atest runs by hand, about 25 CPU
-   minutes a corner away from tt).
+   With it, the agreement was 0.14 LSB at tt (33d33ec's design), 0.11 at slow_cold, 0.25 at
+   slow_hot and 0.13 at fast_cold (adbfbc0's design, whose shorter power-down delays atest does
+   not exercise) against the 2 LSB row, about 25 CPU minutes a corner away from tt.
 
 Planted amplifier swap not judged at slow_hot
    The planted fault swap_amp_inputs must fail pout. In the first whole .ci/run of 33d33ec the

@@ -20,6 +20,7 @@ INPUT_HZ = np.linspace(10e9, 14e9, 17)
 PAIR_OFFSETS_MV = np.linspace(0, 10, 11)
 SKEWS_DEG = np.linspace(0, 10, 11)
 LOCK_DRIVES_DBM = np.arange(-10.0, 6.5, 2.0)
+SPEC_DRIVES_DBM = (-6.0, 3.0)
 GM_INSTANCES = 4
 
 
@@ -199,16 +200,26 @@ def main(signoff_folder, out_folder):
     print(f"records: wrote {out / 'rejection.png'}")
 
     # lock time against drive
+    # A drive whose run ends unlocked is written as such, with no time; one in the
+    # specification's drive range fails the records.
     rows = []
     amplifier = params["amplifier"]["none"]
     for pin in LOCK_DRIVES_DBM:
         drive = model.replica_ratio * sims.source_amplitude(pin)
-        lock = transient.lock_time(amplifier, params["slew_a"], params["load"], params["shape"], drive,
-                                   model.replica_switching, model.sense_scale)
+        try:
+            lock = transient.lock_time(amplifier, params["slew_a"], params["load"], params["shape"], drive,
+                                       model.replica_switching, model.sense_scale)
+        except conversion.ModelError as error:
+            if SPEC_DRIVES_DBM[0] <= pin <= SPEC_DRIVES_DBM[1]:
+                raise conversion.ModelError(f"lock at {pin:+g} dBm: {error}") from error
+            rows.append([pin, "unlocked"])
+            print(f"records: lock at {pin:+g} dBm, outside the specification's drive range: {error}")
+            continue
         rows.append([pin, lock * 1e9])
         print(f"records: lock at {pin:+g} dBm in {lock * 1e9:.1f} ns")
     write_csv(out / "lock.csv", ["pin_dbm", "lock_ns"], rows)
-    plot(out / "lock.png", [row[0] for row in rows], {"model": [row[1] for row in rows]}, "input power (dBm)",
+    locked = [row for row in rows if row[1] != "unlocked"]
+    plot(out / "lock.png", [row[0] for row in locked], {"model": [row[1] for row in locked]}, "input power (dBm)",
          "lock from zero offset to 10 mV (ns)", "Lock time against drive (model)")
     print(f"records: {runner.cpu_s:.0f} s of simulation, {time.process_time() - start:.0f} s of model CPU")
 

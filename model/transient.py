@@ -31,11 +31,19 @@ def lock_time(amplifier, slew, load, shape, drive, switching, sense_scale, band_
     """Time from zero offset until the offset stays within band_v of the null.
 
     The first stage's current is limited to its slew currents, the plant's static curve is the
-    replica's window, and its sense filter and the amplifier's nodes are the fitted linear ones.
+    replica's window, and its sense filter (the fitted poles and zeros) and the amplifier's nodes
+    are the fitted linear ones.
     The output stage is taken as linear.
     """
     null = replica_null(drive, switching)
     poles = 2 * np.pi * np.asarray(shape.poles_hz)
+    # Each zero pairs with the pole of the same rank, lowest first: (1 + s/z) / (1 + s/p) passes
+    # p/z of its input at once and the rest through the pole, so every section keeps unit DC gain.
+    zeros = 2 * np.pi * np.asarray(shape.zeros_hz)
+    if zeros.size > poles.size:
+        raise conversion.ModelError("the plant shape has more zeros than poles")
+    direct = np.zeros(poles.size)
+    direct[:zeros.size] = poles[:zeros.size] / zeros
     rise, fall = slew
 
     # nodes: stage1, zero, out, load branch
@@ -64,7 +72,7 @@ def lock_time(amplifier, slew, load, shape, drive, switching, sense_scale, band_
         previous = error
         for index, pole in enumerate(poles):
             rates[index] = pole * (previous - filtered[index])
-            previous = filtered[index]
+            previous = direct[index] * previous + (1 - direct[index]) * filtered[index]
         stage1 = float(np.clip(amplifier.gm1 * previous, -fall, rise))
         currents = -conductance @ nodes - np.array([stage1, 0, 0, 0])
         return np.concatenate([inverse @ currents, rates])

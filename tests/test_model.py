@@ -335,3 +335,21 @@ def test_lock_is_slower_for_a_slower_amplifier():
         times.append(transient.lock_time(amp, (47e-6, 47e-6), frequency_load, shape, 0.24, 0.039, 0.46))
     assert 5e-9 < times[0] < 60e-9
     assert times[1] > 1.5 * times[0]
+
+
+def test_lock_takes_the_plant_zeros():
+    print("lock time with a low pole-zero doublet in the plant: the zero must cancel most of the pole")
+    frequency_load = loop.Load(7.7e-5, 0.1e-12, 250.0, 0.9e-12)
+    amp = loop.Amplifier(9.3e-5, 2.5e-6, 0.5e-12, 1 / 1.1e3, 2e-12, 2.9e-3, 9.2e-5, 0.1e-12, 0.2e-12)
+    plain = loop.Poles(-8.0, (2.7e8, 7.3e8, 3.3e9))
+    doublet = loop.Poles(-8.0, (3.6e5, 2.7e8, 7.3e8, 3.3e9), (3.4e5,))
+    lone_pole = loop.Poles(-8.0, (3.6e5, 2.7e8, 7.3e8, 3.3e9))
+    base = transient.lock_time(amp, (47e-6, 47e-6), frequency_load, plain, 0.24, 0.039, 0.46)
+    near = transient.lock_time(amp, (47e-6, 47e-6), frequency_load, doublet, 0.24, 0.039, 0.46)
+    # the 6% left to the doublet's slow tail delays the lock a little, not by a factor of 2
+    assert base < near < 1.5 * base
+    with pytest.raises(conversion.ModelError):
+        transient.lock_time(amp, (47e-6, 47e-6), frequency_load, lone_pole, 0.24, 0.039, 0.46)
+    with pytest.raises(conversion.ModelError):
+        transient.lock_time(amp, (47e-6, 47e-6), frequency_load, loop.Poles(-8.0, (2.7e8,), (1e8, 2e8)),
+                            0.24, 0.039, 0.46)

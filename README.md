@@ -61,7 +61,7 @@ do all the set-up:
 
 ```
 make sim    # the doubler bench (whole circuit with the SAR logic) at the typical corner, about 12 CPU minutes
-make test   # the measurement tests, then signoff run on each configuration in signoff/, over an hour on 8 cores
+make test   # the measurement tests, then signoff run on each configuration in signoff/, about two hours on 8 cores
 ```
 
 Both build a Python environment under `build/venv` (numpy, scipy, matplotlib, pytest from
@@ -78,7 +78,7 @@ make crossings   # each block's shortest bench at the crossed corners, about 10 
 make mismatch30  # rejection over 30 mismatch samples of another draw, about 12 minutes on 8 cores
 make startup     # start-up with vos_n released from either rail, drive on and off, about 70 CPU minutes
 make layout-png  # the layout picture doc/layout.png
-make model       # the model's records at typical, CSV and PNG in build/model, about 3.5 CPU minutes
+make model       # the model's records at typical, CSV and PNG in build/model, about 3.5 CPU minutes; its lock record fails at present (design notes)
 make pd-search   # PD pulsed during a search with TEST high, then the counted wake, about 60 CPU minutes
 ```
 
