@@ -695,6 +695,15 @@ Planted amplifier swap not judged at slow_hot
 Records outside CI
 ------------------
 
+PD during a search
+   ``make pd-search`` ran the whole circuit at tt with TEST rising at 26 ns, PD high from 55 to
+   85 ns in the middle of the search, and the counted wake after it, on the design of adbfbc0
+   (stamp in its run folder). The search that followed the wake found code 16 against a
+   closed-loop offset of 162.6 mV taken before TEST, 0.26 LSB of code error against the 2 LSB
+   that the record needs, with DONE 330.6 ns after TEST rose. The run took about 60 CPU minutes.
+   Its start is near lock, so the offset was still drifting 2.7 mV when TEST rose; the rows on a
+   settled offset are judged by testmode, not by this record.
+
 Crossed corners
    ``make crossings`` ran each block's shortest bench at the crossings that the specification's
    ranges allow, on the extracted core with every other block as a schematic, on the design of
