@@ -17,15 +17,12 @@ Rdrive drive_flag 0 1meg
 Vtest test 0 pwl(0 {test_level*vdd_dig} 50p 0)
 
 * rail hold on vos_n, fading out at the release
-* The bench's rail parameter picks VCC (1) or ground (0). The hold is a conductance to that
+* The bench's rail parameter picks VCC (1) or ground (0). The hold is a 1 S conductance to that
 * rail, on from the operating point, that fades to nothing over 50 ps, so after the release
-* nothing is left on vos_n but the loop's own load. To ground it is 1 S, against the amplifier's
-* strong pull-up. To VCC it is 10 mS: 1 S lost the operating point at tt, slow_hot and fast_cold
-* with the power-down block in the path, as in cg, and the amplifier's 400 uA sink then leaves
-* vos_n about 40 mV under VCC.
+* nothing is left on vos_n but the loop's own load.
 .param hold_level=0 t_release=2n t_fade=50p
 Vhold hold 0 pwl(0 {hold_level} {t_release} {hold_level} {t_release+t_fade} 0)
-Bhold 0 vos_n i = v(hold) * {rail > 0.5 ? 0.01 : 1} * ({rail*vdd} - v(vos_n))
+Bhold 0 vos_n i = v(hold) * ({rail*vdd} - v(vos_n))
 
 * powered up
 Vpd pd 0 0

@@ -794,3 +794,14 @@ Start-up from a railed offset
    offset in the same run. A railed start is limited by the error amplifier's slew rate (its
    40 uA first stage charging the 2 pF Miller capacitor, about 17 mV/ns at tt). No row of the
    specification bounds it, and the datasheet gives the table.
+
+Start-up from VCC lost with the power-down block
+   ``make startup`` on the design of adbfbc0: the eight starts from ground locked (73.4 to
+   93.8 ns, slowest at slow_hot with drive, against 110.3 ns before the faster amplifier) and
+   settled within 0.07 mV of the start from zero, and slow_cold locked from VCC too (60.1 ns
+   with drive, 56.9 without), but at tt, slow_hot and fast_cold the starts from VCC lost their
+   operating point after gmin and source stepping, as cg's 1 S holds did. A second run with the
+   VCC hold at 10 mS, written as a conditional inside the hold's behavioural source, broke every
+   start, from ground as well (sense error -1.6 to -1.9 V at the end, two transients stopped at
+   their first step); it was reverted without finding why. The datasheet's start-up table and
+   plot still come from the run named in their captions, before the power-down block.
