@@ -491,22 +491,26 @@ DAC feed late on the wake
 
 Wake past its record at the slow corners
    In the clean-clone run of ff2288c (the design of 33d33ec, the first whole .ci/run with the
-   power-down block), pd_wake
-   had not locked at the end of its 150 ns record at slow_cold with +3 dBm and at slow_hot with 0
-   and +3 dBm (16, 38 and 37 mV of sense error). The header's delay, 35 kOhm and 1 pF, reached the
-   inverter's threshold 53 ns after PD fell at slow_hot, against 38 ns at tt, and the offset short
-   held about 50 ns longer, so the loop started about 105 ns after PD fell; vb_ref then sagged by
-   140 mV as vos_n moved, and the loop came back from -87 mV of sense error. IREF has charged vbn
-   to 90% 20 to 29 ns after PD falls at every corner, so the header's delay is now 20 kOhm, the hold's
-   10 kOhm, and the record 200 ns, so that a late lock can be told from a miss. The loop then
-   locked 140.8 ns (0 dBm) and 144.1 ns (+3 dBm) after PD fell at slow_hot, 131.1 and 135.3 ns at
-   slow_cold, 89.4 and 89.0 ns at tt, and 86.5 and 90.7 ns at fast_cold (pd_wake runs by hand of
-   the design of adbfbc0); the largest VCE on the wake at the corners' own supply is 2.00 to
-   2.20 V.
+   power-down block), pd_wake had not locked at the end of its 150 ns record at slow_cold with
+   +3 dBm and at slow_hot with 0 and +3 dBm (16, 38 and 37 mV of sense error). The header's
+   delay, 35 kOhm and 1 pF, reached the inverter's threshold 53 ns after PD fell at slow_hot,
+   against 38 ns at tt, and the offset short held about 50 ns longer, so the loop started about
+   105 ns after PD fell; vb_ref then sagged by 140 mV as vos_n moved, and the loop came back from
+   -87 mV of sense error. IREF has charged vbn to 90% 20 to 29 ns after PD falls at every corner,
+   so adbfbc0 cut the header's delay to 20 kOhm and the hold's to 10 kOhm, with a 200 ns record.
+   The loop then locked 86.5 to 144.1 ns after PD fell at every corner with 0 and +3 dBm (slow_hot
+   the slowest). But the whole .ci/run of adbfbc0 lost the operating point in nine rows: rf,
+   flatness and bias_op at slow_hot, and pd_entry and pd_wake at tt, 2.625 V and +3 dBm, after
+   gmin and source stepping, where the design of 33d33ec converges (rf, flatness and bias_op at
+   slow_hot run again by hand on it). The delays are back at 35 and 15 kOhm, and the record
+   stays 200 ns. With them the loop locked 156.0 ns (0 dBm) and 158.5 ns (+3 dBm) after PD fell
+   at slow_hot and 145.5 and 149.5 ns at slow_cold, inside the 200 ns row (pd_wake runs by hand
+   of the design committed with this sentence); tt and fast_cold locked by 117.8 ns in the
+   clean-clone run of ff2288c.
 
 Collectors ahead of the bases, slow rail with a rail-timed hold
-   A sixth attempt at pd_vce_wake, on the design above: 10 kOhm behind the header's gate, so
-   vcc_i rises over about 60 ns, and the hold timed from vcc_i passing half VCC (35 kOhm from
+   A sixth attempt at pd_vce_wake, on adbfbc0's shorter delays: 10 kOhm behind the header's
+   gate, so vcc_i rises over about 60 ns, and the hold timed from vcc_i passing half VCC (35 kOhm from
    rail_low) rather than from the gate's ramp. At 2.625 V and +3 dBm the largest VCE was 1.541 V
    at tt and 1.606 V at slow_cold (quad), but the hold ended 107 to 132 ns after PD fell, the wake
    took 155 ns at tt, 161 ns at slow_cold, and at slow_hot with 0 dBm the loop was 39 mV out of
@@ -698,7 +702,7 @@ Records outside CI
 PD during a search
    ``make pd-search`` ran the whole circuit at tt with TEST rising at 26 ns, PD high from 55 to
    85 ns in the middle of the search, and the counted wake after it, on the design of adbfbc0
-   (stamp in its run folder). The search that followed the wake found code 16 against a
+   (stamp in its run folder), whose shorter wake delays were reverted since (power-down). The search that followed the wake found code 16 against a
    closed-loop offset of 162.6 mV taken before TEST, 0.26 LSB of code error against the 2 LSB
    that the record needs, with DONE 330.6 ns after TEST rose. The run took about 60 CPU minutes.
    Its start is near lock, so the offset was still drifting 2.7 mV when TEST rose; the rows on a
@@ -796,7 +800,8 @@ Start-up from a railed offset
    specification bounds it, and the datasheet gives the table.
 
 Start-up from VCC lost with the power-down block
-   ``make startup`` on the design of adbfbc0: the eight starts from ground locked (73.4 to
+   ``make startup`` on the design of adbfbc0, with the shorter wake delays that lost other
+   operating points (above): the eight starts from ground locked (73.4 to
    93.8 ns, slowest at slow_hot with drive, against 110.3 ns before the faster amplifier) and
    settled within 0.07 mV of the start from zero, and slow_cold locked from VCC too (60.1 ns
    with drive, 56.9 without), but at tt, slow_hot and fast_cold the starts from VCC lost their

@@ -238,8 +238,7 @@ Every bench named here runs in CI unless the entry says otherwise.
      - The bias returns in order and vos_n, slewing, starts 0.4 to 0.6 V below vb_ref.
      - high
      - vos_n is shorted to vb_ref through power-down and for about 40 ns after the header turns
-       on, with the amplifier's first stage balanced; the header waits 24 to 37 ns for IREF to
-       charge vbn.
+       on, with the amplifier's first stage balanced.
      - ``pd_wake`` at 0 and +3 dBm (row ``pd_wake``).
    * - DR27
      - PD falling with TEST high released the SAR on an analog side still starting.

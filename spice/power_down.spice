@@ -17,8 +17,8 @@ XMl4 shift shift_b vcc vcc sg13_hv_pmos w=1u l=1u ng=1
 XMr1 asleep shift_b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1
 XMr2 asleep shift_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1
 XMa rail_delay shift_b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1    $ charges the delay at once when PD rises
-XRa asleep rail_delay gnd rppd w=0.5u l=38u                     $ 20 kOhm
-XCa rail_delay gnd cap_cmim w=26u l=26u                         $ 1 pF: the header starts 24 to 37 ns after PD falls, as vbn reaches 90%
+XRa asleep rail_delay gnd rppd w=0.5u l=67u                     $ 35 kOhm
+XCa rail_delay gnd cap_cmim w=26u l=26u                         $ 1 pF: 30 ns with XRa to the inverter threshold, when vbn is at 95%
 
 * drive the header gate
 * The rail must rise slowly enough for every bias line to follow it. Turned on in 3 ns, vcc_i
@@ -44,8 +44,8 @@ XMvs vbn_off rail_low gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4
 
 * hold the offset at zero until the bias has settled
 XMb hold_delay rail_b vcc vcc sg13_hv_pmos w=2u l=0.45u ng=1     $ charges the delay while the header is off
-XRb sleep hold_delay gnd rppd w=0.5u l=19u                      $ 10 kOhm
-XCb hold_delay gnd cap_cmim w=26u l=26u                         $ 1 pF: about 40 ns after the header starts, with the gate ramp, once vb_ref is near its level
+XRb sleep hold_delay gnd rppd w=0.5u l=29u                      $ 15 kOhm
+XCb hold_delay gnd cap_cmim w=26u l=26u                         $ 1 pF: about 40 ns after the header starts, with the gate ramp
 XMd1 hold_b hold_delay vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1
 XMd2 hold_b hold_delay gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1
 XMsp vos_n hold_b vb_ref vcc sg13_hv_pmos w=10u l=0.45u ng=2    $ carries the level near vb_ref; wider ones lost the operating point at slow_hot
