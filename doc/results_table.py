@@ -2,7 +2,6 @@
 
 import datetime
 import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -33,11 +32,15 @@ def bench_minutes(spec_dir):
     return minutes
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise SystemExit("results_table: git rev-parse failed")
-    return result.stdout.strip()
+def commit(run_dir):
+    """The commit that a run folder was made from, as `make signoff` stamps it."""
+    path = run_dir / "commit"
+    if not path.is_file():
+        raise SystemExit(f"results_table: {run_dir} has no commit stamp")
+    text = path.read_text().strip()
+    if not text or len(text.split()) != 1:
+        raise SystemExit(f"results_table: {path} does not hold a commit: {text[:40]!r}")
+    return text
 
 
 EXTRACTED_MARK = "extracted by Magic"
@@ -100,7 +103,7 @@ def section(run_dirs):
         table = (run_dir / "spec" / "table.md").read_text().strip()
         kinds = bench_netlists(run_dir / "spec")
         lines += [
-            f"Results of `signoff run signoff/{run_dir.name}.toml` on commit {commit()}, read from "
+            f"Results of `signoff run signoff/{run_dir.name}.toml` on commit {commit(run_dir)}, read from "
             f"{run_dir.name}/report.json and written {stamp}. Its verdict was {report['verdict']}. "
             + provenance(kinds, run_dir / "spec"),
             "",

@@ -56,3 +56,16 @@ def test_provenance_without_the_model_says_so(tmp_path):
     run(tmp_path, "rf", "tt", 0, 60)
     text = results_table.provenance(results_table.bench_netlists(tmp_path), tmp_path)
     assert text.endswith("No figure comes from the model.")
+
+
+def test_commit_comes_from_the_run_folder_stamp(tmp_path):
+    (tmp_path / "commit").write_text("adbfbc0\n")
+    assert results_table.commit(tmp_path) == "adbfbc0"
+
+
+def test_a_missing_or_garbled_stamp_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        results_table.commit(tmp_path)
+    (tmp_path / "commit").write_text("not a commit\n")
+    with pytest.raises(SystemExit):
+        results_table.commit(tmp_path)
