@@ -676,7 +676,7 @@ Comparator bisection's operating point lost
    The bisection had left vdac at the plant-gain step's last level. Set back to the level of the
    bench's first operating point, samples 7 and 17 gave figures (run by hand on the rerun's
    decks), and then all 30 did: 3 sigma about the mean 0.55 LSB against the 1 LSB row (offsets
-   at tt on the design of adbfbc0).
+   at tt on the design of adbfbc0, and again on that of 4ccbbe5, the present one).
 
 atest over its time limit
    In the runs after it the atest bench, three transients of 101 ns, took about 10 minutes a
