@@ -506,7 +506,8 @@ Wake past its record at the slow corners
    stays 200 ns. With them the loop locked 156.0 ns (0 dBm) and 158.5 ns (+3 dBm) after PD fell
    at slow_hot and 145.5 and 149.5 ns at slow_cold, inside the 200 ns row (pd_wake runs by hand
    of the design committed with this sentence); tt and fast_cold locked by 117.8 ns in the
-   clean-clone run of ff2288c.
+   clean-clone run of ff2288c, and in 100.2 to 108.4 ns on the 200 ns record (runs by hand of
+   4ccbbe5 at tt with 0 and +3 dBm and at fast_cold with 0 dBm).
 
 Collectors ahead of the bases, slow rail with a rail-timed hold
    A sixth attempt at pd_vce_wake, on adbfbc0's shorter delays: 10 kOhm behind the header's
