@@ -33,14 +33,12 @@ def bench_minutes(spec_dir):
 
 
 def commit(run_dir):
-    """The commit that a run folder was made from, as `make signoff` stamps it."""
-    path = run_dir / "commit"
-    if not path.is_file():
-        raise SystemExit(f"results_table: {run_dir} has no commit stamp")
-    text = path.read_text().strip()
-    if not text or len(text.split()) != 1:
-        raise SystemExit(f"results_table: {path} does not hold a commit: {text[:40]!r}")
-    return text
+    """The commit that a run folder was made from, read as the datasheet's plots read it."""
+    import plot_datasheet  # it imports this module, so it is loaded here, not at the top
+    try:
+        return plot_datasheet.read_commit(run_dir)
+    except plot_datasheet.PlotError as error:
+        raise SystemExit(f"results_table: {error}") from None
 
 
 EXTRACTED_MARK = "extracted by Magic"

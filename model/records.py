@@ -20,7 +20,7 @@ INPUT_HZ = np.linspace(10e9, 14e9, 17)
 PAIR_OFFSETS_MV = np.linspace(0, 10, 11)
 SKEWS_DEG = np.linspace(0, 10, 11)
 LOCK_DRIVES_DBM = np.arange(-10.0, 6.5, 2.0)
-SPEC_DRIVES_DBM = (-6.0, 3.0)
+SPEC_DRIVES_DBM = (min(bench.DRIVES_DBM), max(bench.DRIVES_DBM))  # the specification's drive range
 GM_INSTANCES = 4
 
 
