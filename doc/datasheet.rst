@@ -112,6 +112,11 @@ Operating conditions
      - 200
      -
      - MHz
+   * - VCC rise time from 0 V, with VDD_DIG and IREF rising together with it
+     - 300
+     -
+     -
+     - ns
 
 Absolute maximum ratings
 ------------------------
@@ -324,6 +329,11 @@ Worst value at each corner from `signoff run signoff/doubler.toml` at commit 0cd
 Start-up
 --------
 
+At power-up the HBT collectors follow VCC through their loads at once, while vb_ref, which sets
+the quad and replica bases, rises only once IREF and the bias mirrors have started. With the
+rise time of the operating conditions every HBT stays within 1.6 V at 2.625 V (row powerup_vce),
+but a faster ramp (tens of nanoseconds) puts more than 1.6 V across the replica and quad HBTs.
+
 From power-up the loop starts wherever the amplifier's output lands, so the start-up time is given
 from the worst places: vos_n held at VCC or at ground, then released, with the 0 dBm input on and
 with no input. The hold is a source in the bench that fades out within 50 ps of its release, so
@@ -437,19 +447,22 @@ Run it with the input at the level of use, because the null code moves with driv
    VCC reaching 95% of its value, which covers the start of the bias and the DAC's feed and the
    loop's lock. Otherwise wait for lock (60 ns at most).
 2. Read ATEST with a meter of at least 1 MOhm, or a pin of at most 100 pF, and call it V_normal.
-   It is the closed-loop offset, vos_n.
+   It is the closed-loop offset, vos_n. ATEST settles with 20 kOhm times the capacitance on the
+   pin, so read it no earlier than 6 x 20 kOhm x that capacitance after the wait of step 1
+   (0.24 us at 2 pF, 12 us at 100 pF).
 3. With CLK running at 200 MHz, raise TEST. DONE rises within 80 ns, and CODE[5:0] then holds the
    null code.
-4. With TEST still high, wait 100 ns after DONE rises, then read ATEST again and call it V_test.
-   The error amplifier now holds vos_n at the DAC's level for that code. It works as a follower
-   with a time constant of about 25 ns, and at DONE it still lags the last steps of the search
-   (follower_lag_at_done), so a reading taken at once can be 2 LSB off.
+4. With TEST still high, wait 100 ns after DONE rises, and then 6 x 20 kOhm x the pin's
+   capacitance more, as in step 2. Read ATEST again and call it V_test. The error amplifier now
+   holds vos_n at the DAC's level for that code. It works as a follower with a time constant of
+   about 25 ns, and at DONE it still lags the last steps of the search (follower_lag_at_done), so
+   a reading taken at once can be 2 LSB off.
 5. The closed-loop offset in LSB (10 mV) is code - 0.5 + (V_test - V_normal) / 10 mV.
 6. Lower TEST to return to normal mode. CODE and DONE clear on the third rising clock edge,
    once the synchroniser has passed the fall.
 
 The code is within 2 LSB of the closed-loop offset (test_code). The reading of step 5 is within
-2 LSB of it as well (atest_agreement). Of that budget, the error amplifier's and the comparator's
+2 LSB of it as well (atest_agreement), shown with a 1 MOhm meter and no capacitance on the pin. Of that budget, the error amplifier's and the comparator's
 offsets take at most 1 LSB at 3 sigma (offsets_code_error), and the DAC step is within 2% of
 10 mV over its 63 steps. In step 4 the amplifier works as a follower, so its own offset enters the
 reading at unity gain. The table gives the figures at each corner.

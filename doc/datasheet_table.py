@@ -19,10 +19,10 @@ CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold"]
 # rows of the datasheet, in its order
 ROWS = [
     "doubles", "pout", "flatness", "pout_20ghz", "pout_28ghz", "rejection_corners", "rejection",
-    "rejection_skewed_input", "power", "lock", "lock_high_drive", "vce", "abs_max_vce", "tank_q",
-    "cg_loss", "loop_pm", "loop_pm_transistor", "model_agreement", "test_code", "test_time",
-    "testmode_to_come", "follower_lag_at_done", "atest_agreement", "offsets_code_error",
-    "pd_current", "pd_isolation", "pd_wake", "pd_vce", "pd_vce_wake",
+    "rejection_skewed_input", "power", "lock", "lock_high_drive", "vce", "abs_max_vce",
+    "powerup_vce", "tank_q", "cg_loss", "loop_pm", "loop_pm_transistor", "model_agreement",
+    "test_code", "test_time", "testmode_to_come", "follower_lag_at_done", "atest_agreement",
+    "offsets_code_error", "pd_current", "pd_isolation", "pd_wake", "pd_vce", "pd_vce_wake",
 ]
 
 

@@ -153,7 +153,11 @@ against the closed-loop offset as TEST rises, and prints the part of that offset
 The power-down benches run the doubler path with the DAC and comparator: `pd_entry` raises PD on
 a locked loop and reads the VCC current 100 ns later, the output in power-down and the largest VCE
 from PD rising; `pd_wake` starts from an operating point in power-down and reads the time from PD
-falling to lock and the largest VCE through the wake.
+falling to lock and the largest VCE through the wake. The `powerup` bench runs the whole circuit
+with VCC, VDD_DIG and IREF rising together from zero over 300 ns, the least rise time that the
+datasheet allows, with no input, CLK stopped and RST_N low. It reads the largest VCE of any HBT
+over the ramp and the 125 ns after it, and fails unless vcc_i, IREF, vb_ref and vos_n have held
+their levels over the last 50 ns of the record.
 
 The rejection rows assume a balanced input: IN_N within 5 degrees of anti-phase with IN_P, at equal
 amplitude. The tailless gm pair passes common-mode current at the fundamental, which the quad's
