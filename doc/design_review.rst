@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
 plan, and a second set of cases was raised later by reading the plan again. The first cut was then
 reviewed once more (DR10 to DR17), each case run on a schematic copy of the design, and the
 signed-off design once again (DR18 to DR23), with cases run on copies of it. The plan of the
-power-down mode was reviewed before it was built (DR24 to DR28). The table keeps each finding,
+power-down mode was reviewed before it was built (DR24 to DR28), and DR43 came from a power-up
+run of the built design. The table keeps each finding,
 its severity, what was done, and the bench or test in ``signoff/doubler.toml`` that covers it.
 Every bench named here runs in CI unless the entry says otherwise.
 
@@ -253,3 +254,9 @@ Every bench named here runs in CI unless the entry says otherwise.
      - medium
      - The header takes the tank feed and the followers' collector feed down with the rest.
      - ``pd_entry`` (row ``pd_current``).
+   * - DR43
+     - A VCC ramp of tens of nanoseconds puts over 2 V across the replica and quad HBTs while
+       vb_ref lags.
+     - medium
+     - The datasheet sets a least VCC rise time of 300 ns.
+     - ``powerup`` (row ``powerup_vce``).
