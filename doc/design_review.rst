@@ -6,9 +6,9 @@ plan, and a second set of cases was raised later by reading the plan again. The 
 reviewed once more (DR10 to DR17), each case run on a schematic copy of the design, and the
 signed-off design once again (DR18 to DR23), with cases run on copies of it. The plan of the
 power-down mode was reviewed before it was built (DR24 to DR28), and DR43 came from a power-up
-run of the built design. The table keeps each finding,
-its severity, what was done, and the bench or test in ``signoff/doubler.toml`` that covers it.
-Every bench named here runs in CI unless the entry says otherwise.
+run of the built design. The table keeps each finding, its severity, what was done, and the bench
+or test in ``signoff/doubler.toml`` that covers it. Every bench named here runs in CI unless the
+entry says otherwise.
 
 .. list-table::
    :header-rows: 1
