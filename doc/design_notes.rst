@@ -522,9 +522,9 @@ Collectors ahead of the bases at power-up
    The collectors follow VCC through their loads at once, while vb_ref rises only once IREF and
    the bias mirrors have started, as on the wake. With VCC, VDD_DIG and IREF ramped together from
    zero in 20 ns at 2.625 V and no input, the replica's 75% side reached 2.09 to 2.31 V and the
-   quad 1.98 to 2.24 V (powerup bench at every corner, commit 9292526). The datasheet now asks for
-   a VCC rise time of at least 300 ns, at which the largest VCE is 1.22 to 1.43 V (row
-   powerup_vce, slow_cold the worst).
+   quad 1.98 to 2.24 V (powerup bench run by hand with rise_ns=20 and settle_ns=200 at every
+   corner, commit 9292526). The datasheet now asks for a VCC rise time of at least 300 ns, at
+   which the largest VCE is 1.22 to 1.43 V (row powerup_vce, slow_cold the worst).
 
 Model
 -----
