@@ -1,5 +1,11 @@
 flatness bench: 2f output across the 20 to 28 GHz band at 0 dBm input
 .param fin=12e9
+
+* limit the time step
+* A 2 ps step blurs the quad's switching edges and reads the ripple about 0.4 dB low. Halving
+* 0.5 ps moves no band output by more than 0.05 dB at fast_cold or slow_hot.
+.param tstep=0.5e-12
+.csparam tstep={tstep}
 .include $ROOT/spice/doubler_path.spice
 .include $ROOT/benches/fixture.inc
 
@@ -37,12 +43,13 @@ let stage_init = v(xdp.xamp.stage1)
 alterparam vos_init = $&vos_init
 alterparam stage_init = $&stage_init
 
-* one transient a frequency, band edges included
+* step the output across the band in 1 GHz steps, edges included
+* The peak falls between 2 GHz points at fast_cold, so a coarser grid understates the ripple.
 save v(out_p) v(out_n) v(sense_a) v(sense_b)
-foreach f 10e9 11e9 12e9 13e9 14e9
+foreach f 10e9 10.5e9 11e9 11.5e9 12e9 12.5e9 13e9 13.5e9 14e9
 alterparam fin = $f
 reset
-tran 2p 20n 0 2p
+tran $&tstep 20n 0 $&tstep
 wrdata flatness_$f v(out_p) v(out_n) v(sense_a) v(sense_b)
 echo "flatness: $f done"
 end

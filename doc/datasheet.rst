@@ -147,9 +147,11 @@ Electrical characteristics
 The corners are those of the specification. tt is typical process at 2.5 V and 27 C. slow_cold
 and slow_hot are slow process and slow passives at 2.375 V, at -40 C and 105 C. fast_cold is fast
 process and passives at 2.625 V and -40 C. Unless a row says otherwise, the input is 12 GHz at
-0 dBm into 100 ohm and the output drives 2 x 50 ohm with 20 fF a side. The mismatch rows take the
-worst of the sign-off's fixed-seed samples. The last column says where each figure comes from: the
-extracted core with the other blocks as schematics, schematics only, or the model.
+0 dBm into 100 ohm and the output drives 2 x 50 ohm with 20 fF a side. The flatness row and the
+outputs at 20 and 28 GHz are read at every 1 GHz of output from 20 to 28 GHz, from transients with
+a largest time step of 0.5 ps. The mismatch rows take the worst of the sign-off's fixed-seed
+samples. The last column says where each figure comes from: the extracted core with the other
+blocks as schematics, schematics only, or the model.
 
 The table below comes from the whole run of commit e639875 in a clean clone, whose circuits are
 those of the present design. Its row pd_vce_wake is not met (see Power-down).

@@ -5,8 +5,8 @@ The plan was reviewed before design work by reviewers who had only the specifica
 plan, and a second set of cases was raised later by reading the plan again. The first cut was then
 reviewed once more (DR10 to DR17), each case run on a schematic copy of the design, and the
 signed-off design once again (DR18 to DR23), with cases run on copies of it. The plan of the
-power-down mode was reviewed before it was built (DR24 to DR28), and DR43 came from a power-up
-run of the built design. The table keeps each finding, its severity, what was done, and the bench
+power-down mode was reviewed before it was built (DR24 to DR28), and DR43 and DR44 came from runs
+of the built design. The table keeps each finding, its severity, what was done, and the bench
 or test in ``signoff/doubler.toml`` that covers it. Every bench named here runs in CI unless the
 entry says otherwise.
 
@@ -260,3 +260,8 @@ entry says otherwise.
      - medium
      - The datasheet sets a least VCC rise time of 300 ns.
      - ``powerup`` (row ``powerup_vce``).
+   * - DR44
+     - A 2 ps step and 2 GHz points read the band's ripple 0.47 dB low at fast_cold.
+     - low
+     - The flatness bench reads every 1 GHz at a 0.5 ps step.
+     - ``flatness`` (rows ``flatness``, ``pout_20ghz``, ``pout_28ghz``).
