@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 VVP    := build/rtl/sar_controller.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv rtl layout layout-png sim logic flow logic-delays test pytest signoff readme mismatch30 crossings model startup pd-search plots datasheet clean
+.PHONY: all venv rtl layout layout-png sim logic flow logic-delays test pending pytest signoff readme mismatch30 crossings model startup pd-search plots datasheet clean
 
 all: venv rtl layout
 
@@ -55,7 +55,12 @@ logic-delays: flow
 	python3 flow/logic_delays.py
 
 # unit tests, then every configuration
-test: pytest signoff
+test: pending pytest signoff
+
+# print the open items before the runs
+pending:
+	@echo "== open items in signoff/pending"
+	@awk 'NF && $$1 !~ /^#/' signoff/pending
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
