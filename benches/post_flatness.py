@@ -4,8 +4,7 @@ import measure
 import postlib
 
 # the deck's foreach words and the input frequencies they name
-INPUTS = {"10e9": 10e9, "10.5e9": 10.5e9, "11e9": 11e9, "11.5e9": 11.5e9, "12e9": 12e9,
-          "12.5e9": 12.5e9, "13e9": 13e9, "13.5e9": 13.5e9, "14e9": 14e9}
+INPUTS = {word: float(word) for word in "10e9 10.5e9 11e9 11.5e9 12e9 12.5e9 13e9 13.5e9 14e9".split()}
 
 
 def main():
